@@ -2,8 +2,8 @@
 
 .include spice/pamlad.sp
 
-.param tclock=100n trelease=11.2u tcode=22u thold=1u
-.csparam tclock={tclock} trelease={trelease} tcode={tcode} thold={thold} threshold={vdd/2}
+.param tclock=100n trelease=11.2u tstop=35u
+.csparam tclock={tclock} trelease={trelease} tstop={tstop} threshold={vdd/2}
 
 * supply ramp and references through their source resistance
 vsupply supply 0 pwl(0 0 1u {vdd})
@@ -29,60 +29,12 @@ rclock clock_source clk 100
 vreset reset_source 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
 rreset reset_source rst_n 1k
 
-* code input: 0 127 128 255 256 511 512 1023 341 682 64, one every thold
-vcode0 code0_source 0 pwl(0 0 {tcode+1*thold} 0 {tcode+1*thold+100p} {vdd} {tcode+2*thold} {vdd} {tcode+2*thold+100p} 0
-+ {tcode+3*thold} 0 {tcode+3*thold+100p} {vdd} {tcode+4*thold} {vdd} {tcode+4*thold+100p} 0 {tcode+5*thold} 0
-+ {tcode+5*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0 {tcode+7*thold} 0 {tcode+7*thold+100p} {vdd}
-+ {tcode+9*thold} {vdd} {tcode+9*thold+100p} 0)
-vcode1 code1_source 0 pwl(0 0 {tcode+1*thold} 0 {tcode+1*thold+100p} {vdd} {tcode+2*thold} {vdd} {tcode+2*thold+100p} 0
-+ {tcode+3*thold} 0 {tcode+3*thold+100p} {vdd} {tcode+4*thold} {vdd} {tcode+4*thold+100p} 0 {tcode+5*thold} 0
-+ {tcode+5*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0 {tcode+7*thold} 0 {tcode+7*thold+100p} {vdd}
-+ {tcode+8*thold} {vdd} {tcode+8*thold+100p} 0 {tcode+9*thold} 0 {tcode+9*thold+100p} {vdd} {tcode+10*thold} {vdd}
-+ {tcode+10*thold+100p} 0)
-vcode2 code2_source 0 pwl(0 0 {tcode+1*thold} 0 {tcode+1*thold+100p} {vdd} {tcode+2*thold} {vdd} {tcode+2*thold+100p} 0
-+ {tcode+3*thold} 0 {tcode+3*thold+100p} {vdd} {tcode+4*thold} {vdd} {tcode+4*thold+100p} 0 {tcode+5*thold} 0
-+ {tcode+5*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0 {tcode+7*thold} 0 {tcode+7*thold+100p} {vdd}
-+ {tcode+9*thold} {vdd} {tcode+9*thold+100p} 0)
-vcode3 code3_source 0 pwl(0 0 {tcode+1*thold} 0 {tcode+1*thold+100p} {vdd} {tcode+2*thold} {vdd} {tcode+2*thold+100p} 0
-+ {tcode+3*thold} 0 {tcode+3*thold+100p} {vdd} {tcode+4*thold} {vdd} {tcode+4*thold+100p} 0 {tcode+5*thold} 0
-+ {tcode+5*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0 {tcode+7*thold} 0 {tcode+7*thold+100p} {vdd}
-+ {tcode+8*thold} {vdd} {tcode+8*thold+100p} 0 {tcode+9*thold} 0 {tcode+9*thold+100p} {vdd} {tcode+10*thold} {vdd}
-+ {tcode+10*thold+100p} 0)
-vcode4 code4_source 0 pwl(0 0 {tcode+1*thold} 0 {tcode+1*thold+100p} {vdd} {tcode+2*thold} {vdd} {tcode+2*thold+100p} 0
-+ {tcode+3*thold} 0 {tcode+3*thold+100p} {vdd} {tcode+4*thold} {vdd} {tcode+4*thold+100p} 0 {tcode+5*thold} 0
-+ {tcode+5*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0 {tcode+7*thold} 0 {tcode+7*thold+100p} {vdd}
-+ {tcode+9*thold} {vdd} {tcode+9*thold+100p} 0)
-vcode5 code5_source 0 pwl(0 0 {tcode+1*thold} 0 {tcode+1*thold+100p} {vdd} {tcode+2*thold} {vdd} {tcode+2*thold+100p} 0
-+ {tcode+3*thold} 0 {tcode+3*thold+100p} {vdd} {tcode+4*thold} {vdd} {tcode+4*thold+100p} 0 {tcode+5*thold} 0
-+ {tcode+5*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0 {tcode+7*thold} 0 {tcode+7*thold+100p} {vdd}
-+ {tcode+8*thold} {vdd} {tcode+8*thold+100p} 0 {tcode+9*thold} 0 {tcode+9*thold+100p} {vdd} {tcode+10*thold} {vdd}
-+ {tcode+10*thold+100p} 0)
-vcode6 code6_source 0 pwl(0 0 {tcode+1*thold} 0 {tcode+1*thold+100p} {vdd} {tcode+2*thold} {vdd} {tcode+2*thold+100p} 0
-+ {tcode+3*thold} 0 {tcode+3*thold+100p} {vdd} {tcode+4*thold} {vdd} {tcode+4*thold+100p} 0 {tcode+5*thold} 0
-+ {tcode+5*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0 {tcode+7*thold} 0 {tcode+7*thold+100p} {vdd}
-+ {tcode+9*thold} {vdd} {tcode+9*thold+100p} 0 {tcode+10*thold} 0 {tcode+10*thold+100p} {vdd})
-vcode7 code7_source 0 pwl(0 0 {tcode+2*thold} 0 {tcode+2*thold+100p} {vdd} {tcode+4*thold} {vdd} {tcode+4*thold+100p} 0
-+ {tcode+5*thold} 0 {tcode+5*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0 {tcode+7*thold} 0
-+ {tcode+7*thold+100p} {vdd} {tcode+8*thold} {vdd} {tcode+8*thold+100p} 0 {tcode+9*thold} 0 {tcode+9*thold+100p} {vdd}
-+ {tcode+10*thold} {vdd} {tcode+10*thold+100p} 0)
-vcode8 code8_source 0 pwl(0 0 {tcode+4*thold} 0 {tcode+4*thold+100p} {vdd} {tcode+6*thold} {vdd} {tcode+6*thold+100p} 0
-+ {tcode+7*thold} 0 {tcode+7*thold+100p} {vdd} {tcode+9*thold} {vdd} {tcode+9*thold+100p} 0)
-vcode9 code9_source 0 pwl(0 0 {tcode+6*thold} 0 {tcode+6*thold+100p} {vdd} {tcode+8*thold} {vdd} {tcode+8*thold+100p} 0
-+ {tcode+9*thold} 0 {tcode+9*thold+100p} {vdd} {tcode+10*thold} {vdd} {tcode+10*thold+100p} 0)
-rcode0 code0_source code0 1k
-rcode1 code1_source code1 1k
-rcode2 code2_source code2 1k
-rcode3 code3_source code3 1k
-rcode4 code4_source code4 1k
-rcode5 code5_source code5 1k
-rcode6 code6_source code6 1k
-rcode7 code7_source code7 1k
-rcode8 code8_source code8 1k
-rcode9 code9_source code9 1k
+* code input, straight into the logic's input vector
+acodes [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] codes
+.model codes d_source input_file="$ROOT/tests/cases/calibrate_codes.txt"
 
 * logic: one input vector and one output vector, both msb first
-ainputs [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 cmp rst_n clk]
-+ [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp d_rst_n d_clk] logic_input
+ainputs [cmp rst_n clk] [d_cmp d_rst_n d_clk] logic_input
 .model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 alogic [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp d_rst_n d_clk]
 + [d_strobe d_az d_cmp_en d_h10 d_h9 d_h8 d_t10_4 d_t10_3 d_t10_2 d_t10_1 d_t10_0 d_t9_4 d_t9_3 d_t9_2 d_t9_1 d_t9_0
@@ -131,10 +83,6 @@ rb1 l_b1 b1 200
 .control
 set num_threads=1
 
-* eleven code windows after the calibration
-let codes = 11
-let tstop = tcode + codes * thold
-
 * every node starts at zero with the supply, so no operating point is solved
 save v(out) v(cmp_en) i(vsupply) v(t8_0) v(t8_1) v(t8_2) v(t8_3) v(t8_4)
 + v(t9_0) v(t9_1) v(t9_2) v(t9_3) v(t9_4) v(t10_0) v(t10_1) v(t10_2) v(t10_3) v(t10_4)
@@ -153,17 +101,7 @@ print clock_period >> calibrate.dat
 print clock_delay >> calibrate.dat
 print enable_fall >> calibrate.dat
 print idd >> calibrate.dat
-
-* output level at the end of each code window
-let index = 0
-foreach code 0 127 128 255 256 511 512 1023 341 682 64
-  let stop = tcode + (index + 1) * thold - 50n
-  let start = stop - 200n
-  meas tran level avg v(out) from=$&start to=$&stop
-  echo -n "code $code " >> calibrate.dat
-  print level >> calibrate.dat
-  let index = index + 1
-end
+print tstop >> calibrate.dat
 
 * trim codes left by the search
 foreach node t8_0 t8_1 t8_2 t8_3 t8_4 t9_0 t9_1 t9_2 t9_3 t9_4 t10_0 t10_1 t10_2 t10_3 t10_4
@@ -171,5 +109,9 @@ foreach node t8_0 t8_1 t8_2 t8_3 t8_4 t9_0 t9_1 t9_2 t9_3 t9_4 t10_0 t10_1 t10_2
   echo -n "trim $node " >> calibrate.dat
   print level >> calibrate.dat
 end
+
+* output on the transient step, for the code windows of the input file
+linearize v(out)
+wrdata calibrate_out.dat v(out)
 .endc
 .end

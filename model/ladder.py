@@ -17,7 +17,7 @@ class Ladder:
     """
 
     def __init__(self, r_unit=8000.0, r_a=(0.875, 0.970, 1.017), ron_high=0.0,
-                 ron_low=0.0, units=None, r_source=0.0, source_pairs=1):
+                 ron_low=0.0, units=None, r_source=0.0, source_pairs=8):
         self.r_unit = r_unit
         self.r_a = dict(zip(TRIMMED, r_a))
         self.ron_high = ron_high

@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
 module pamlad_calibration #(
-    parameter int WARMUP_CLOCKS  = 8,
-    parameter int SAMPLE_CLOCKS  = 7,
-    parameter int RELEASE_CLOCKS = 1,
-    parameter int SETTLE_CLOCKS  = 3,
-    parameter int TRIM_BITS      = 5
+    parameter int REFERENCE_CLOCKS = 24,
+    parameter int RELEASE_CLOCKS   = 1,
+    parameter int SETTLE_CLOCKS    = 3,
+    parameter int FINAL_STROBES    = 3,
+    parameter int TRIM_BITS        = 5
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -21,8 +21,7 @@ module pamlad_calibration #(
 );
 
   typedef enum logic [2:0] {
-    WARMUP,
-    SAMPLE,
+    REFERENCE,
     RELEASE,
     SETTLE,
     DECIDE,
@@ -30,18 +29,28 @@ module pamlad_calibration #(
     IDLE
   } state_t;
 
-  localparam int COUNT_BITS = 4;
+  localparam int COUNT_BITS = $clog2(REFERENCE_CLOCKS + RELEASE_CLOCKS + SETTLE_CLOCKS + FINAL_STROBES);
+  localparam int VOTE_BITS = $clog2(FINAL_STROBES + 1);
+  localparam logic [TRIM_BITS-1:0] TRIM_MID = TRIM_BITS'(1) << (TRIM_BITS - 1);
+
+  if (FINAL_STROBES % 2 == 0) begin : even_strobes
+    $error("the fifth trial needs an odd number of strobes for a majority");
+  end
 
   state_t                 state;
   logic [COUNT_BITS-1:0]  count;
   logic [2:0]             trial;
   logic [1:0]             branch;
-
-  localparam logic [TRIM_BITS-1:0] TRIM_MID = TRIM_BITS'(1) << (TRIM_BITS - 1);
+  logic [VOTE_BITS-1:0]   votes;
+  logic                   sampling;
+  logic                   strobe_request;
 
   wire  [TRIM_BITS-1:0]   trial_mask = TRIM_BITS'(1) << trial;
   wire  [TRIM_BITS-1:0]   trim = trims[branch];
   wire                    last_branch = (branch == 2'd2);
+  wire                    last_strobe = (count == COUNT_BITS'(FINAL_STROBES - 1));
+  wire  [VOTE_BITS:0]     final_votes = (VOTE_BITS + 1)'(votes) + (VOTE_BITS + 1)'(above);
+  wire                    majority_above = 2 * int'(final_votes) > FINAL_STROBES;
 
   // branch index 0, 1, 2 stands for b8, b9, b10
   function automatic logic [9:0] reference_bits(input logic [1:0] index);
@@ -52,40 +61,37 @@ module pamlad_calibration #(
     return 10'(1 << (7 + index));
   endfunction
 
+  // The auto-zero stays closed through reset and opens on the edge that
+  // releases the synchroniser, so b8's release clock follows at once.
+  assign az = sampling | ~rst_n;
+
+  // The latch is strobed in the second half of the decision clock only. It
+  // resets in the first half, and the logic reads cmp on the rising edge.
+  assign strobe = strobe_request & ~clk;
+
+  // reset state is b8's reference phase, left through b8's release
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= WARMUP;
-      count       <= '0;
-      trial       <= '0;
-      branch      <= '0;
-      trims       <= {3{TRIM_MID}};
-      cmp_en      <= 1'b0;
-      az          <= 1'b0;
-      strobe      <= 1'b0;
-      term        <= 1'b0;
-      bits        <= '0;
-      search_half <= '0;
-      done        <= 1'b0;
+      state          <= RELEASE;
+      count          <= '0;
+      trial          <= '0;
+      branch         <= '0;
+      votes          <= '0;
+      trims          <= {3{TRIM_MID}};
+      cmp_en         <= 1'b1;
+      sampling       <= 1'b0;
+      strobe_request <= 1'b0;
+      term           <= 1'b1;
+      bits           <= reference_bits(2'd0);
+      search_half    <= '0;
+      done           <= 1'b0;
     end else begin
       case (state)
-        WARMUP: begin
-          cmp_en <= 1'b1;
-          if (count == COUNT_BITS'(WARMUP_CLOCKS - 1)) begin
-            state <= SAMPLE;
-            count <= '0;
-            az    <= 1'b1;
-            term  <= 1'b1;
-            bits  <= reference_bits(branch);
-          end else begin
-            count <= count + 1'b1;
-          end
-        end
-
-        SAMPLE: begin
-          if (count == COUNT_BITS'(SAMPLE_CLOCKS - 1)) begin
-            state <= RELEASE;
-            count <= '0;
-            az    <= 1'b0;
+        REFERENCE: begin
+          if (count == COUNT_BITS'(REFERENCE_CLOCKS - 1)) begin
+            state    <= RELEASE;
+            count    <= '0;
+            sampling <= 1'b0;
           end else begin
             count <= count + 1'b1;
           end
@@ -108,35 +114,41 @@ module pamlad_calibration #(
 
         SETTLE: begin
           if (count == COUNT_BITS'(SETTLE_CLOCKS - 1)) begin
-            state  <= DECIDE;
-            count  <= '0;
-            strobe <= 1'b1;
+            state          <= DECIDE;
+            count          <= '0;
+            strobe_request <= 1'b1;
           end else begin
             count <= count + 1'b1;
           end
         end
 
-        // above is the latch's decision on this trial, read at the end of the strobe clock
+        // above is the latch's decision of the clock that ends here
         DECIDE: begin
-          strobe <= 1'b0;
-          if (trial == 3'd0) begin
-            trims[branch]       <= above ? trim & ~trial_mask : trim;
+          if (trial != 3'd0) begin
+            state          <= SETTLE;
+            strobe_request <= 1'b0;
+            trial          <= trial - 1'b1;
+            trims[branch]  <= (above ? trim & ~trial_mask : trim) | (trial_mask >> 1);
+          end else if (!last_strobe) begin
+            count <= count + 1'b1;
+            votes <= votes + VOTE_BITS'(above);
+          end else begin
+            strobe_request      <= 1'b0;
+            count               <= '0;
+            votes               <= '0;
+            trims[branch]       <= majority_above ? trim & ~trial_mask : trim;
             search_half[branch] <= 1'b0;
             if (last_branch) begin
               state  <= FINISH;
               bits   <= '0;
               cmp_en <= 1'b0;
             end else begin
-              state  <= SAMPLE;
-              branch <= branch + 1'b1;
-              az     <= 1'b1;
-              term   <= 1'b1;
-              bits   <= reference_bits(branch + 1'b1);
+              state    <= REFERENCE;
+              branch   <= branch + 1'b1;
+              sampling <= 1'b1;
+              term     <= 1'b1;
+              bits     <= reference_bits(branch + 1'b1);
             end
-          end else begin
-            state <= SETTLE;
-            trial <= trial - 1'b1;
-            trims[branch] <= (above ? trim & ~trial_mask : trim) | (trial_mask >> 1);
           end
         end
 

@@ -1,21 +1,20 @@
 `timescale 1ns / 1ps
 
-module pamlad_reset_sync (
+module pamlad_reset_sync #(
+    parameter int STAGES = 2
+) (
     input  logic clk,
     input  logic rst_n,
     output logic rst_sync_n
 );
 
-  logic stage;
+  logic [STAGES-1:0] stages;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      stage      <= 1'b0;
-      rst_sync_n <= 1'b0;
-    end else begin
-      stage      <= 1'b1;
-      rst_sync_n <= stage;
-    end
+    if (!rst_n) stages <= '0;
+    else stages <= {stages[STAGES-2:0], 1'b1};
   end
+
+  assign rst_sync_n = stages[STAGES-1];
 
 endmodule
