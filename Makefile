@@ -33,6 +33,17 @@ signoff: cosim
 test: setup
 	python3 -m pytest -q tests
 
+# series resistors of the trimmed branches from the nodal solve, ideal switches
+.PHONY: ladder
+ladder: setup
+	python3 model/ladder.py
+
+# the drawn core; the GDS stays under build/
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
 # the datasheet's plots come from runs at tt; the PNG files are committed
 plots: setup
 	signoff sim $(CONFIG) trim_sweep --corner tt --out build/plots/trim_sweep

@@ -46,19 +46,12 @@ xseries4 c4 top VSS pamlad_unit
 xleg4 top e4 VSS pamlad_leg
 xpair4 e4 s VREFL t4 t4b VSS pamlad_pair
 
-* wire load
-cw1 c1 VSS 4f
-cw2 c2 VSS 4f
-cw3 c3 VSS 4f
-cw4 c4 VSS 4f
-cw5 top VSS 4f
 .ends pamlad_cal_coded
 
 * one upper section, leg tied to the local source node
 .subckt pamlad_cal_upper below above s VSS
 xseries below above VSS pamlad_unit
 xleg above s VSS pamlad_leg
-cw above VSS 4f
 .ends pamlad_cal_upper
 
 * the local source node: eight pairs in parallel, because the coded legs draw a
@@ -141,18 +134,4 @@ xup10_10 c10_9 c10_10 s10 VSS pamlad_cal_upper
 * 1.0165 R, one unit and a little more
 xra10 c10_10 n10 VSS rppd w=2u l=62.62u b=0
 
-* wire load
-cw1 n1 VSS 6f
-cw2 n2 VSS 6f
-cw3 n3 VSS 6f
-cw4 n4 VSS 6f
-cw5 n5 VSS 6f
-cw6 n6 VSS 6f
-cw7 n7 VSS 6f
-cw8 n8 VSS 8f
-cw9 n9 VSS 8f
-cw10 n10 VSS 20f
-cws8 s8 VSS 10f
-cws9 s9 VSS 10f
-cws10 s10 VSS 10f
 .ends pamlad_core
