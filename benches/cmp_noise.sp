@@ -1,10 +1,12 @@
-pamlad comparator input noise, an estimate from .noise and kT/C
+pamlad comparator input noise, an estimate from .noise with the sampled terms
+
+.include spice/pamlad.sp
 
 vdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 0.5
 vin in_source 0 dc {(vrefh+vrefl)/2} ac 1
 
-* compare state: az low, latch idle
+* controls through their drivers' resistance
 ven en_source 0 {vdd}
 ren en_source en 1k
 vstrobe strobe_source 0 0
@@ -14,7 +16,7 @@ rcompare compare_source compare 1k
 vzero zero_source 0 {vdd}
 rzero zero_source zero 1k
 
-* driven by the ladder's Thevenin unit
+* compare state, driven by the ladder's Thevenin unit
 xladder_a in_source n10_a 0 rppd w=2u l=61.5u b=0
 cn10_a n10_a 0 200f
 xbias_a vdd 0 en ibuf_a icmp_a pamlad_bias
@@ -30,55 +32,106 @@ xbuffer_c vdd 0 n10_c out_c out_c ibuf_c pamlad_buffer
 cout_c out_c 0 2p
 xc vdd 0 n10_c icmp_c en zero strobe cmp_c pamlad_comparator
 
-* The floating storage nodes have no DC path once the switches open, and gate leakage of the
-* dummy switches charges them at 85 C. A 1 MH inductor from each node to its stage output puts
-* it at its auto-zero level for the operating point and is open from 50 kHz up; a resistor low
-* enough to hold against the leakage would close the loop again inside the band.
-lhold1_a xa.xcore.g1 xa.o1 1meg
-lhold1r_a xa.xcore.gr xa.r1 1meg
-lhold2_a xa.xcore.g2 xa.o2 1meg
-lhold2r_a xa.xcore.g2r xa.r2 1meg
-lhold3_a xa.xcore.g3 xa.o3 1meg
-lhold3r_a xa.xcore.g3r xa.r3 1meg
+* The floating storage nodes have no DC path once the switches open, and gate leakage
+* charges them at 85 C. A 1 GH inductor from each to its auto-zero level sets the
+* operating point and is open from 50 kHz up; with 22 pF on g1 a smaller one would
+* close the loop inside the band.
+lhold1_a xa.xcore.g1 xa.o1 1g
+lhold3_a xa.xcore.g3 xa.o3 1g
+lhold3r_a xa.xcore.g3r xa.r3 1g
+lhold4_a xa.xcore.g4 xa.o4 1g
+lhold4r_a xa.xcore.g4r xa.r4 1g
 
-* The error frozen at release is the charge on the sampling capacitor against the replica's.
-* These controlled sources only observe, they drive nothing in the comparator.
-esample sample 0 xc.xcore.g1 xc.xcore.nb 1
-eheld held sample xc.xcore.gr xc.xcore.rb -1
+* Observers of what is frozen at release: the charge on C_s and, divided by the gain
+* ahead of them in the compare state, the differences of the stage 3 and stage 4
+* capacitors. They drive nothing in the comparator.
+estage3 stage3 0 xc.xcore.o2 xc.xcore.g3 1
+estage3r stage3r 0 xc.xcore.r2 xc.xcore.g3r 1
+estage4 stage4 0 xc.o3 xc.xcore.g4 1
+estage4r stage4r 0 xc.r3 xc.xcore.g4r 1
+esample sample 0 xc.xcore.nb xc.xcore.g1 1
+ethird third sample stage3 stage3r 1
+eheld held third stage4 stage4r 1
 
 * sampling capacitor alone, for kT/C at this corner
 vcap cap_top 0 dc 0 ac 1
-xcap cap_top 0 cap_cmim w=68.31u l=68.31u
+xcap1 cap_top 0 cap_cmim w=60.55u l=60.55u
+xcap2 cap_top 0 cap_cmim w=60.55u l=60.55u
+xcap3 cap_top 0 cap_cmim w=60.55u l=60.55u
+xcap4 cap_top 0 cap_cmim w=60.55u l=60.55u
+
+* ladder at codes 0 and 1023, trims at 16 and halves in operation, for the endpoint LSB
+vrefh refh_source 0 {vrefh}
+rrefh refh_source refh 1
+vrefl refl_source 0 {vrefl}
+rrefl refl_source refl 1
+vcode code 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+xlsb vdd 0 refh refl n10_l
++ code code code code code code code code code code low
++ low low low low high high
++ low low low low high high
++ low low low low high high
++ pamlad_ladder
 
 .control
 set num_threads=1
 
-* The auto-zero cycle removes drift slower than one sample and its five trials (about 3 us),
-* so every integral starts at 50 kHz.
-noise v(xa.o3, xa.r3) vin dec 20 50k 1g 1
+* stage gains in the compare state at 200 kHz, where every hold inductor is open
+ac lin 1 200k 200k
+let stage12 = real((v(xa.xcore.o2) - v(xa.xcore.r2))/v(xa.xcore.g1))
+let stage123 = real((v(xa.o3) - v(xa.r3))/v(xa.xcore.g1))
+let chain = abs((v(xa.o4) - v(xa.r4))/v(n10_a))
+let cs_pf = 1e12*abs(i(vcap))/(2*pi*200e3)
+let divide12 = 1/stage12
+let divide123 = 1/stage123
+set divide12_value = $&divide12
+set divide123_value = $&divide123
+alter estage3 gain = $divide12_value
+alter estage3r gain = $divide12_value
+alter estage4 gain = $divide123_value
+alter estage4r gain = $divide123_value
+echo "stage12_gain = $&stage12"
+echo "stage123_gain = $&stage123"
 
-* the kit's resistor reports its noise under a name that ends in a space
-setplot noise2
-let ladder_out = "onoise_total_n.xladder_a.nr1 "
-let compare_out = onoise_total
+* compare state, input-referred through the low-frequency gain; the auto-zero cycle
+* removes drift slower than one search (about 3 us), so every integral starts at 50 kHz
+noise v(xa.o4, xa.r4) vin dec 20 50k 1g 1
 setplot noise1
-let gain = onoise_spectrum[0]/inoise_spectrum[0]
+let gain = ac1.chain
+let density = onoise_spectrum/gain
+wrdata cmp_noise_spectrum.dat density
+setplot noise2
 
+* the kit's resistor reports its noise in named parts
+let ladder_out = sqrt(("onoise_total_n.xladder_a.nr1_body thermal noise")^2 + ("onoise_total_n.xladder_a.nr1_end 1 resistance thermal noise")^2 + ("onoise_total_n.xladder_a.nr1_end 2 resistance thermal noise")^2)
+let decision_uv = 1e6*onoise_total/ac1.chain
+let ladder_uv = 1e6*ladder_out/ac1.chain
+
+* auto-zero state: everything frozen at release, kT/C included
 noise v(held) vin dec 20 50k 1g
 let held_uv = 1e6*onoise_total
 
-ac lin 1 1meg 1meg
-let cs_pf = 1e12*abs(i(vcap))/(2*pi*1e6)
+* endpoint LSB of the ladder
+op
+let top = v(n10_l)
+set top_value = $&top
+alter vcode dc = 0
+op
+let bottom = v(n10_l)
+let lsb_uv = 1e6*($top_value - bottom)/1023
 
-let compare_total_uv = 1e6*noise2.compare_out/noise1.gain
-let ladder_uv = 1e6*noise2.ladder_out/noise1.gain
-let az_uv = noise4.held_uv
-let gain_db = db(noise1.gain)
-
+let gain_db = db(ac1.chain)
+let held = noise4.held_uv
+let decision = noise2.decision_uv
+let ladder = noise2.ladder_uv
+let cs = ac1.cs_pf
 echo "compare_gain_db = $&gain_db"
-echo "compare_total_uv $&compare_total_uv" > cmp_noise.dat
-echo "ladder_uv $&ladder_uv" >> cmp_noise.dat
-echo "az_total_uv $&az_uv" >> cmp_noise.dat
-echo "cs_pf $&cs_pf" >> cmp_noise.dat
+echo "held_uv $&held" > cmp_noise.dat
+echo "decision_uv $&decision" >> cmp_noise.dat
+echo "ladder_uv $&ladder" >> cmp_noise.dat
+echo "lsb_uv $&lsb_uv" >> cmp_noise.dat
+echo "cs_pf $&cs" >> cmp_noise.dat
 .endc
 .end

@@ -1,76 +1,20 @@
-pamlad comparator held reference at auto-zero release, on the ladder
-
-vdd vdd_source 0 {vdd}
-rvdd vdd_source vdd 0.5
-vrefh vrefh_source 0 {vrefh}
-rrefh vrefh_source VREFH 1
-vrefl vrefl_source 0 {vrefl}
-rrefl vrefl_source VREFL 1
-
-* code 384 (b9 and b8), then the b8 reference: b1 to b7 and the termination
-vb1 b1_source 0 pwl(0 0 1u 0 1.0001u {vdd})
-rb1 b1_source b1 1k
-vb2 b2_source 0 pwl(0 0 1u 0 1.0001u {vdd})
-rb2 b2_source b2 1k
-vb3 b3_source 0 pwl(0 0 1u 0 1.0001u {vdd})
-rb3 b3_source b3 1k
-vb4 b4_source 0 pwl(0 0 1u 0 1.0001u {vdd})
-rb4 b4_source b4 1k
-vb5 b5_source 0 pwl(0 0 1u 0 1.0001u {vdd})
-rb5 b5_source b5 1k
-vb6 b6_source 0 pwl(0 0 1u 0 1.0001u {vdd})
-rb6 b6_source b6 1k
-vb7 b7_source 0 pwl(0 0 1u 0 1.0001u {vdd} 1.8u {vdd} 1.8001u 0)
-rb7 b7_source b7 1k
-vb8 b8_source 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
-rb8 b8_source b8 1k
-vb9 b9_source 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
-rb9 b9_source b9 1k
-vb10 b10_source 0 0
-rb10 b10_source b10 1k
-vterm term_source 0 pwl(0 0 1u 0 1.0001u {vdd})
-rterm term_source term 1k
-
-* trims at mid code, halves in operation
-vt8_0 t8_0_source 0 0
-rt8_0 t8_0_source t8_0 1k
-vt8_1 t8_1_source 0 0
-rt8_1 t8_1_source t8_1 1k
-vt8_2 t8_2_source 0 0
-rt8_2 t8_2_source t8_2 1k
-vt8_3 t8_3_source 0 0
-rt8_3 t8_3_source t8_3 1k
-vt8_4 t8_4_source 0 {vdd}
-rt8_4 t8_4_source t8_4 1k
-vh8 h8_source 0 {vdd}
-rh8 h8_source h8 1k
-vt9_0 t9_0_source 0 0
-rt9_0 t9_0_source t9_0 1k
-vt9_1 t9_1_source 0 0
-rt9_1 t9_1_source t9_1 1k
-vt9_2 t9_2_source 0 0
-rt9_2 t9_2_source t9_2 1k
-vt9_3 t9_3_source 0 0
-rt9_3 t9_3_source t9_3 1k
-vt9_4 t9_4_source 0 {vdd}
-rt9_4 t9_4_source t9_4 1k
-vh9 h9_source 0 {vdd}
-rh9 h9_source h9 1k
-vt10_0 t10_0_source 0 0
-rt10_0 t10_0_source t10_0 1k
-vt10_1 t10_1_source 0 0
-rt10_1 t10_1_source t10_1 1k
-vt10_2 t10_2_source 0 0
-rt10_2 t10_2_source t10_2 1k
-vt10_3 t10_3_source 0 0
-rt10_3 t10_3_source t10_3 1k
-vt10_4 t10_4_source 0 {vdd}
-rt10_4 t10_4_source t10_4 1k
-vh10 h10_source 0 {vdd}
-rh10 h10_source h10 1k
+pamlad held reference at each auto-zero release, through the calibration sequence
 
 .include spice/pamlad.sp
-xladder vdd 0 VREFH VREFL n10
+
+.param treset=13.5u twidth=3u
+.csparam treset={treset} twidth={twidth} threshold={vdd/2}
+.csparam lsb={(vrefh-vrefl)/1024}
+
+* supply already up, references through their source resistance
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vrefh_source refh 0 {vrefh}
+rrefh refh vrefh 1
+vrefl_source refl 0 {vrefl}
+rrefl refl vrefl 1
+
+xladder vdd 0 vrefh vrefl n10
 + b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 term
 + t8_0 t8_1 t8_2 t8_3 t8_4 h8
 + t9_0 t9_1 t9_2 t9_3 t9_4 h9
@@ -78,39 +22,106 @@ xladder vdd 0 VREFH VREFL n10
 + pamlad_ladder
 xbuffer vdd 0 n10 out out ibuf pamlad_buffer
 cout out 0 2p
-xbias vdd 0 en ibuf icmp pamlad_bias
+xcomparator vdd 0 n10 icmp cmp_en az strobe cmp pamlad_comparator
+xbias vdd 0 cmp_en ibuf icmp pamlad_bias
+ccmp cmp 0 5f
 
-* enable 8 clocks ahead, 7 clocks of auto-zero, b7 off one clock after release
-ven en_source 0 pulse(0 {vdd} 0.2u 100p 100p 10u 20u)
-ren en_source en 1k
-vaz az_source 0 pulse(0 {vdd} 1u 100p 100p 0.7u 20u)
-raz az_source az 1k
-vstrobe strobe_source 0 0
-rstrobe strobe_source strobe 1k
-xcomparator vdd 0 n10 icmp en az strobe cmp pamlad_comparator
+* The logic calibrates once from the operating point and switches the comparator off.
+* A reset of the datasheet's minimum width then starts a new calibration, which is the
+* one measured.
+vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p {50n-100p} 100n)
+rclock clock_source clk 100
+vreset reset_source 0 pwl(0 {vdd} {treset} {vdd} {treset+100p} 0 {treset+twidth} 0 {treset+twidth+100p} {vdd})
+rreset reset_source rst_n 1k
 
-.csparam lsb={(vrefh-vrefl)/1024}
+* code input held at zero
+vcode code_source 0 0
+rcode code_source code 1k
+
+* logic: one input vector and one output vector, both msb first
+ainputs [code code code code code code code code code code cmp rst_n clk]
++ [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp d_rst_n d_clk] logic_input
+.model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+alogic [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cmp d_rst_n d_clk]
++ [d_strobe d_az d_cmp_en d_h10 d_h9 d_h8 d_t10_4 d_t10_3 d_t10_2 d_t10_1 d_t10_0 d_t9_4 d_t9_3 d_t9_2 d_t9_1 d_t9_0
++ d_t8_4 d_t8_3 d_t8_2 d_t8_1 d_t8_0 d_term d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1] logic_model
+.model logic_model d_cosim simulation="$ROOT/build/cosim/pamlad_cosim.so"
+aoutputs [d_strobe d_az d_cmp_en d_h10 d_h9 d_h8 d_t10_4 d_t10_3 d_t10_2 d_t10_1 d_t10_0 d_t9_4 d_t9_3 d_t9_2 d_t9_1 d_t9_0
++ d_t8_4 d_t8_3 d_t8_2 d_t8_1 d_t8_0 d_term d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1]
++ [l_strobe l_az l_cmp_en l_h10 l_h9 l_h8 l_t10_4 l_t10_3 l_t10_2 l_t10_1 l_t10_0 l_t9_4 l_t9_3 l_t9_2 l_t9_1 l_t9_0
++ l_t8_4 l_t8_3 l_t8_2 l_t8_1 l_t8_0 l_term l_b10 l_b9 l_b8 l_b7 l_b6 l_b5 l_b4 l_b3 l_b2 l_b1] logic_output
+.model logic_output dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* output resistance of the logic's drivers
+rstrobe l_strobe strobe 200
+raz l_az az 200
+rcmp_en l_cmp_en cmp_en 200
+rh10 l_h10 h10 200
+rh9 l_h9 h9 200
+rh8 l_h8 h8 200
+rt10_4 l_t10_4 t10_4 200
+rt10_3 l_t10_3 t10_3 200
+rt10_2 l_t10_2 t10_2 200
+rt10_1 l_t10_1 t10_1 200
+rt10_0 l_t10_0 t10_0 200
+rt9_4 l_t9_4 t9_4 200
+rt9_3 l_t9_3 t9_3 200
+rt9_2 l_t9_2 t9_2 200
+rt9_1 l_t9_1 t9_1 200
+rt9_0 l_t9_0 t9_0 200
+rt8_4 l_t8_4 t8_4 200
+rt8_3 l_t8_3 t8_3 200
+rt8_2 l_t8_2 t8_2 200
+rt8_1 l_t8_1 t8_1 200
+rt8_0 l_t8_0 t8_0 200
+rterm l_term term 200
+rb10 l_b10 b10 200
+rb9 l_b9 b9 200
+rb8 l_b8 b8 200
+rb7 l_b7 b7 200
+rb6 l_b6 b6 200
+rb5 l_b5 b5 200
+rb4 l_b4 b4 200
+rb3 l_b3 b3 200
+rb2 l_b2 b2 200
+rb1 l_b1 b1 200
 
 .control
 set num_threads=1
-save v(n10) v(xcomparator.xcore.g1) v(xcomparator.xcore.gr)
-tran 0.5n 2.2u 0 0.5n
+save v(n10) v(az) v(cmp_en)
+tran 2n 26.4u 0 2n
 
-* Both stage 1 inputs float after release, so the move of one against the other is the
-* held error as seen from n10. The b7 step then gives the coupling from n10 to g1.
-meas tran g1_before find v(xcomparator.xcore.g1) at=1.695u
-meas tran replica_before find v(xcomparator.xcore.gr) at=1.695u
-meas tran g1_held find v(xcomparator.xcore.g1) at=1.79u
-meas tran replica_held find v(xcomparator.xcore.gr) at=1.79u
-meas tran n10_held find v(n10) at=1.79u
-meas tran g1_trial find v(xcomparator.xcore.g1) at=2.15u
-meas tran n10_trial find v(n10) at=2.15u
-let coupling = (g1_trial - g1_held)/(n10_trial - n10_held)
-let held_error = ((g1_held - g1_before) - (replica_held - replica_before))/coupling
-let held_error_lsb = abs(held_error)/lsb
-let held_error_uv = 1e6*held_error
-echo "held_coupling = $&coupling"
-echo "held_error_uv = $&held_error_uv"
-echo "held_error_lsb = $&held_error_lsb"
+* The charge current into C_s still flows at release and pulls n10 below the settled
+* reference. Once C_s floats, n10 returns to that reference within the release clock,
+* so the return is the error held on C_s.
+let reset_start = treset
+meas tran enable_before find v(cmp_en) at=$&reset_start
+meas tran release1 when v(az)=threshold fall=4
+meas tran release2 when v(az)=threshold fall=5
+meas tran release3 when v(az)=threshold fall=6
+let worst = 0
+foreach branch 8 9 10
+  let release = release1
+  if $branch = 9
+    let release = release2
+  end
+  if $branch = 10
+    let release = release3
+  end
+  let before = release - 1n
+  let after = release + 95n
+  meas tran n10_before find v(n10) at=$&before
+  meas tran n10_after find v(n10) at=$&after
+  let error = abs(n10_after - n10_before)/lsb
+  echo "held_error_b{$branch}_lsb = $&error"
+  if error > worst
+    let worst = error
+  end
+end
+let width_us = 1e6*twidth
+let enabled_before_reset = enable_before gt threshold
+echo "enabled_before_reset = $&enabled_before_reset"
+echo "reset_width_us = $&width_us"
+echo "held_error_lsb = $&worst"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Comparator input noise from the cmp_noise deck, an estimate from .noise and kT/C."""
+"""Comparator noise from the cmp_noise deck, an estimate from .noise with the sampled terms."""
 
 import math
 import os
@@ -7,13 +7,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.run import MeasureError, corner_lsb, main, run_dir  # noqa: E402
+from measure.run import MeasureError, main, run_dir  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-TERMS = ("compare_total_uv", "ladder_uv", "az_total_uv", "cs_pf")
-CARRIES = 3
-SEARCH_RESIDUAL_LSB = 0.25
-DNL_LIMIT_LSB = 0.5
+TERMS = ("held_uv", "decision_uv", "ladder_uv", "lsb_uv", "cs_pf")
+STROBE_LAG_S = 100e-9
 
 
 def read_terms(path):
@@ -23,52 +21,71 @@ def read_terms(path):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 2 or fields[0] not in TERMS:
+            if len(fields) != 2 or fields[0] not in TERMS or fields[0] in terms:
                 raise MeasureError(f"{path}:{number}: cannot read '{line.strip()}'")
             value = float(fields[1])
-            if not math.isfinite(value) or value < 0:
+            if not math.isfinite(value) or value <= 0:
                 raise MeasureError(f"{path}:{number}: bad value {fields[1]}")
             terms[fields[0]] = value
     missing = [name for name in TERMS if name not in terms]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    if terms["cs_pf"] == 0:
-        raise MeasureError(f"{path}: sampling capacitance is zero")
     return terms
 
 
-def carry_miss_fraction(sigma_lsb, carries=CARRIES, residual=SEARCH_RESIDUAL_LSB, limit=DNL_LIMIT_LSB):
-    """Chance that at least one carry exceeds the limit.
+def read_spectrum(path):
+    """Frequency and input-referred density of the compare state, from wrdata."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] < 2:
+        raise MeasureError(f"{path}: too few points")
+    frequency, density = data[:, 0], data[:, -1]
+    if not (np.all(np.isfinite(data)) and np.all(np.diff(frequency) > 0) and np.all(density >= 0)):
+        raise MeasureError(f"{path}: frequencies must rise and densities be finite and positive")
+    return frequency, density
 
-    Each carry's error is a search residual uniform over +-residual plus Gaussian noise.
+
+def figures(terms, frequency, density, temp_c, carry_search):
+    """Held and per-decision noise in endpoint LSB, the strobe correlation and the miss share.
+
+    carry_search provides miss_fraction and lag_correlation.
     """
-    if sigma_lsb <= 0:
-        raise MeasureError(f"noise sigma {sigma_lsb} is not positive")
-    residuals = np.linspace(-residual, residual, 4001)
-    tail = np.frompyfunc(lambda x: 0.5 * math.erfc(x / math.sqrt(2)), 1, 1)
-    outside = (tail((limit - residuals) / sigma_lsb) + tail((limit + residuals) / sigma_lsb)).astype(float)
-    single = np.trapezoid(outside, residuals) / (2 * residual)
-    return 1 - (1 - single) ** carries
-
-
-def figures(terms, temp_c, lsb):
-    ktc = math.sqrt(BOLTZMANN * (temp_c + 273.15) / (terms["cs_pf"] * 1e-12)) * 1e6
-    compare_total = terms["compare_total_uv"]
+    held = terms["held_uv"]
+    decision = terms["decision_uv"]
     ladder = terms["ladder_uv"]
-    if ladder > compare_total:
-        raise MeasureError(f"ladder term {ladder} uV exceeds the compare-state total {compare_total} uV")
-    preamp_cmp = math.sqrt(compare_total**2 - ladder**2)
-    preamp_az = math.sqrt(max(terms["az_total_uv"] ** 2 - ktc**2, 0.0))
-    total = math.sqrt(ktc**2 + ladder**2 + preamp_az**2 + preamp_cmp**2)
-    sigma = total * 1e-6 / lsb
+    lsb = terms["lsb_uv"]
+    ktc = math.sqrt(BOLTZMANN * (temp_c + 273.15) / (terms["cs_pf"] * 1e-12)) * 1e6
+    if held < 0.95 * ktc:
+        raise MeasureError(f"held noise {held:.3g} uV is below kT/C_s {ktc:.3g} uV, so a term is missing")
+    if ladder > decision:
+        raise MeasureError(f"ladder term {ladder} uV exceeds the per-decision total {decision} uV")
+    if not 150 < lsb < 250:
+        raise MeasureError(f"endpoint LSB of {lsb} uV is not near 195 uV")
+    correlation = carry_search.lag_correlation(frequency, density, STROBE_LAG_S)
+    if not -1 <= correlation <= 1:
+        raise MeasureError(f"strobe correlation {correlation} is outside -1 to 1")
+    held_lsb = held / lsb
+    decision_lsb = decision / lsb
     return {
-        "noise_lsb": sigma,
+        "held_uv": held,
+        "decision_uv": decision,
         "ktc_uv": ktc,
         "ladder_uv": ladder,
-        "preamp_az_uv": preamp_az,
-        "preamp_cmp_uv": preamp_cmp,
-        "dnl_miss_fraction": carry_miss_fraction(sigma),
+        "preamp_decision_uv": math.sqrt(decision**2 - ladder**2),
+        "noise_bandwidth_mhz": noise_bandwidth(frequency, density) / 1e6,
+        "strobe_correlation": correlation,
+        "lsb_endpoint_uv": lsb,
+        "noise_lsb": math.hypot(held_lsb, decision_lsb),
+        "dnl_miss_fraction": carry_search.miss_fraction(held_lsb, decision_lsb, correlation),
     }
+
+
+def noise_bandwidth(frequency, density):
+    """Equivalent brick-wall bandwidth of the spectrum against its value at the lowest frequency."""
+    power = density**2
+    return float(frequency[0] + np.trapezoid(power, frequency) / power[0])
 
 
 def measure():
@@ -76,8 +93,15 @@ def measure():
         temp_c = float(os.environ["SIGNOFF_TEMP"])
     except KeyError:
         raise MeasureError("SIGNOFF_TEMP is not set") from None
-    terms = read_terms(os.path.join(run_dir(), "cmp_noise.dat"))
-    return figures(terms, temp_c, corner_lsb())
+    try:
+        from measure import carry_search
+    except ImportError as error:
+        raise MeasureError(f"the carry search is not available: {error}") from None
+
+    folder = run_dir()
+    terms = read_terms(os.path.join(folder, "cmp_noise.dat"))
+    frequency, density = read_spectrum(os.path.join(folder, "cmp_noise_spectrum.dat"))
+    return figures(terms, frequency, density, temp_c, carry_search)
 
 
 if __name__ == "__main__":
