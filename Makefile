@@ -24,10 +24,10 @@ lint:
 setup:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-calibrate: setup cosim
+calibrate: setup cosim extract
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-signoff: cosim
+signoff: cosim extract
 	signoff run $(CONFIG)
 
 test: setup
@@ -43,6 +43,27 @@ ladder: setup
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# Magic's extraction of the drawn core with the fingers merged into devices, which the
+# whole-circuit benches simulate
+.PHONY: extract
+extract: layout
+	signoff extract signoff/core.toml pamlad_core
+	python3 layout/merge_fingers.py build/extracted/pamlad_core.spice build/layout/pamlad_core.merged.spice
+
+# crossing runs outside CI, recorded in doc/crossings.rst
+CROSSINGS := crossings/pamlad_crossings.toml
+COMPARATOR_BENCHES := cmp_noise residual_offset comparator_memory held_reference preamp_loop
+SHORTEST := trim_sweep settle buffer_loop buffer_endpoint comparator_memory startup
+
+.PHONY: crossings
+crossings: cosim extract
+	signoff sim $(CONFIG) $(COMPARATOR_BENCHES) --corner ss_1v08_m40 --at temp=85 \
+	    --out build/crossings/slow_hot
+	signoff sim $(CONFIG) $(COMPARATOR_BENCHES) --corner ff_1v32_85 --at vdd=1.08 --at temp=-40 \
+	    --out build/crossings/fast_cold
+	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_1v32_85_rwcs,ss_1v08_m40_rbcs \
+	    --out build/crossings/passives
 
 # the datasheet's plots come from runs at tt; the PNG files are committed
 plots: setup

@@ -83,10 +83,12 @@ rb1 l_b1 b1 200
 .control
 set num_threads=1
 
-* every node starts at zero with the supply, so no operating point is solved
+* every node starts at zero with the supply, so no operating point is solved.
+* The largest step is 5 ns, because at 20 ns a bare n10 let the trial decisions
+* come out wrong on the extracted core.
 save v(out) v(cmp_en) i(vsupply) v(t8_0) v(t8_1) v(t8_2) v(t8_3) v(t8_4)
 + v(t9_0) v(t9_1) v(t9_2) v(t9_3) v(t9_4) v(t10_0) v(t10_1) v(t10_2) v(t10_3) v(t10_4)
-tran 10n $&tstop 0 20n uic
+tran 10n $&tstop 0 5n uic
 
 * done rises on the clock after cmp_en falls
 let last = tstop - 100n

@@ -87,7 +87,7 @@ yet. Rows that are not covered also stand on the pending list
        so that the auto-zero switch can be wide, reference phase of 7
        clocks.
      - Row ``held_reference`` (bench ``held_reference``) at every corner;
-       ``dnl_major`` at ss.
+       ``dnl_major`` at ss. The second round replaced this fix (S1, S2).
    * - R8
      - The residual-offset budget did not close.
      - 10 uV of latch offset plus 20 uV of injection already exceed the
@@ -96,8 +96,9 @@ yet. Rows that are not covered also stand on the pending list
      - 3 sigma sum of the first stage's residual, the latch term and
        injection under 19.5 uV.
      - Row ``comparator_offset`` (bench ``residual_offset``, 6 mismatch
-       seeds at every corner). Met at tt and ss_1v08_m40, missed at
-       ff_1v32_85 (0.134 LSB), so it stands on the pending list.
+       seeds at every corner). Met at tt and ss_1v08_m40 on the second
+       comparator, missed at ff_1v32_85 (0.120 LSB after four recorded
+       attempts), so it stands on the pending list.
    * - R9
      - CI time had no margin.
      - Nine calibrate runs of 10 minutes are at least 20 minutes of wall
@@ -116,18 +117,85 @@ yet. Rows that are not covered also stand on the pending list
      - Row ``settle`` (bench ``settle``), on the schematic until the core is
        drawn.
    * - S1
-     - Comparator noise is missing from the calibration error budget.
-     - The planned terms total 48 uV, or 0.246 LSB. Added to a search
-       residual spread evenly over +-0.25 LSB, each carry exceeds 0.5 LSB
-       with a probability of about 8 %, so about 22 % of power-ups miss the
-       DNL limit, and a noiseless transient cannot show it.
+     - Comparator noise was missing from the DNL budget.
+     - First circuit, 7 pF and 0.23 LSB of noise at ff_1v32_85: a seeded
+       search gives 18 %, 11 % and 6 % of power-ups with a carry beyond
+       0.5 LSB at ff_1v32_85, tt and ss_1v08_m40.
      - serious
-     - Not fixed yet. A total noise near 0.1 LSB (under 1 % of power-ups)
-       needs a larger C_s, for which the reference phase must grow into the
-       spare clocks, and averaged decisions on the last trial. That changes
-       the architecture and waits for its own review.
-     - Row ``comparator_dnl_miss`` (bench ``cmp_noise``) prints the share
-       of power-ups that miss from the noise estimate: 11 % at tt and 18 %
-       at ff_1v32_85 for 0.20 and 0.23 LSB of noise. It stands on the
-       pending list. The model's calibration with noise and offset is not
-       built yet.
+     - Noise split into held and per-decision terms, C_s of 22 pF with
+       24-clock reference phases, and the majority of three strobes on the
+       fifth trial.
+     - Bench ``cmp_noise`` prints both totals and, from the seeded search
+       in ``measure/carry_search.py``, the row ``comparator_dnl_miss``:
+       0.0076 at tt and 0.0019 at ss_1v08_m40 (met), 0.019 at ff_1v32_85
+       (listed as pending, near the plan's floor). The model's miss share
+       waits for the model.
+   * - S2
+     - The first reference phase settled the top plate's kick, not a ladder
+       step.
+     - ss_1v08_m40, first circuit: n10 peaks at 384 mV when the auto-zero
+       first closes and the 7-clock phase leaves 0.065 LSB on b8's
+       reference, while a bench with a 50 mV step read 0.014 LSB.
+     - serious
+     - The reset state is b8's reference phase with the comparator enabled
+       and auto-zeroed, so the kick settles during reset.
+     - Row ``held_reference`` runs the calibration sequence through the
+       co-simulated logic from a disabled comparator after a 3 us reset
+       and judges the worst of the three releases.
+   * - S3
+     - A replica storing its input on twice C_s breaks the held budget.
+     - ff_1v32_85, caps at bcs: 28 pF stores 14.0 uV and the held total
+       reaches 25 uV.
+     - serious
+     - The first stage's other side is a driven diode-connected copy of
+       stage 1 and stores nothing.
+     - Bench ``cmp_noise`` runs .noise in the auto-zero state on everything
+       frozen at release (held total 16.2 uV at ff_1v32_85, kT/C 15.8 uV).
+   * - S4
+     - Recovery at ss and the noise bandwidth at ff cannot both hold if a
+       stage saturates.
+     - An 8 LSB trial followed by -0.25 LSB at ss_1v08_m40 needs the
+       previous trial to decay to 3 % in 300 ns.
+     - serious
+     - Limited-swing stages that never saturate; per-decision budget of
+       23 uV at the bandwidth that recovery forces; correlated strobes in
+       the search.
+     - Row ``comparator_memory`` (no wrong decision at any corner); bench
+       ``cmp_noise`` prints the per-decision total and the strobe
+       correlation (22.0 uV and 0.30 at ff_1v32_85).
+   * - S5
+     - A model branch given only an output voltage and resistance misses
+       most of the reference current.
+     - tt with 1 Ohm references: such a branch draws at most 26 uA of the
+       69 uA, and the model's INL is off by up to 0.13 LSB while the mid
+       carry moves by 0.01 LSB.
+     - serious
+     - Each calibration ladder is modelled as its network, and a project
+       row compares model and transistor INL over the calibrate codes.
+     - Not covered yet: the model is not built (pending list).
+   * - S6
+     - The 1 Ohm INL line and the reference current were understated.
+     - Network solve: VREFH supplies up to 69 uA at tt and 76 uA at bcs,
+       and calibrated INL of 0.17 LSB becomes 0.32 LSB with the sources.
+     - minor
+     - 0.2 LSB booked for the sources.
+     - Not covered yet: the yield run with 1 Ohm sources needs the model.
+       The calibrate bench already drives the references through 1 Ohm.
+   * - S7
+     - Miss shares at tt and ss scaled every term like kT/C.
+     - The ladder noise goes as the root of kTR times the bandwidth, with R
+       at wcs at ss, and the LSB is the endpoint LSB.
+     - minor
+     - Shares computed for each corner in endpoint LSB.
+     - Bench ``cmp_noise`` takes the endpoint LSB of its corner from two
+       operating points of the ladder.
+   * - S8
+     - Logic current and the output formula.
+     - The calibrate transient holds no logic current, and the port formula
+       ignored the -2.4 % gain error (24 LSB at full scale).
+     - minor
+     - The datasheet states the gain error in the port table, says that
+       the logic current is missing from the transient, and will add the
+       flow's power report.
+     - Datasheet. The flow is not built yet, so the logic's power is not
+       added yet (pending list).

@@ -34,6 +34,45 @@ Superposition lost to the reference source
    calibration sees the same source, so the drop at a carry is trimmed with
    the rest of the carry error.
 
+Calibration trims wrong once n10 lost its wire estimate
+   With the core's estimated wire loads removed (the drawn core replaces
+   them), the calibrate bench found trims 17, 18 and 19 and a carry of
+   0.571 LSB at tt, on the extracted core and on the bare schematic alike.
+   Putting back the 20 fF on n10 alone gave 16, 16 and 16. The bench's
+   largest time step of 20 ns did not resolve the trial decisions on a bare
+   n10. At 5 ns both netlists give trims of 16 and a carry of 0.037 LSB in
+   the same run time.
+
+Layout
+------
+
+Port shorted to a split-termination node
+   The split-termination nodes were first named h8a, h8b and so on, and
+   h8b is also the gate port of b8's half. The extraction reported the port
+   h8b with two rppd ends. The nodes are named split8a and so on.
+
+Singular matrix from floating dummies
+   Dummy resistors shorted end to end but left floating made the core-alone
+   bench's operating point singular at every corner, so it converged only
+   through ngspice's transient fallback. The dummies are tied to VSS tracks
+   that reach the substrate ring.
+
+Implant spacing at a 2.4 um resistor pitch
+   At that pitch the pSD layers of neighbouring rppd units sat 0.04 um apart
+   (pSD.b and EXTB.b errors). At 2.36 um they merge. Units of a different
+   length (R_A) gave a Sal.d error, cleared with 0.64 um of extra space
+   wherever the length changes.
+
+Whole-circuit runs five to ten times slower on the extracted core
+   Magic extracts each finger of a PCell transistor as its own device, so
+   the core's 58 switch devices came back as 2,400 and a settle run took
+   16 min 22 s against 1 min 58 s on the schematic. The benches now
+   simulate the extraction with the fingers merged back into devices
+   (``layout/merge_fingers.py``, run by ``make extract``), which keeps every
+   wiring capacitor. Settle then takes 5 min 44 s at tt. Merged fingers share
+   one mismatch draw, which the kit scales with the whole device area, as
+   for the schematic's multi-finger devices.
+
 Bias
 ----
 
@@ -155,6 +194,50 @@ Noise bench
    because 1 GOhm resistors let the dummy's gate leakage move g1 by 6.6 mV
    at 85 C and lower values closed a loop inside the noise band.
 
+Comparator, second circuit
+--------------------------
+
+Mirrored bias noise on the first stage's load
+   A PMOS mirror load on stage 1, even behind a 400 kOhm and 5 pF filter,
+   let about 11 uV of the bias block's noise through at tt, because nothing
+   on the unsampled other side cancels it. Stage 1 now has a resistor load,
+   which keeps every bias term out of the signal path.
+
+Offset from low gain ahead of the latch
+   With three stages the six mismatch samples at tt spread from -0.26 to
+   +0.11 LSB. Auto-zero holds stage 1's drain at its gate voltage of about
+   0.25 V, so stage 1 gives only about 11, and the latch offset over a 46 dB
+   chain was too large. A fourth auto-zeroed stage raises the chain to
+   63 dB at tt.
+
+Offset of 0.17 LSB at ff_1v32_85
+   Coupling capacitors of 0.5 pF lost about 30 % of the gain of stages 3
+   and 4 to gate capacitance, leaving 57 dB hot. With 1 pF couplings and a
+   16 um by 1 um latch pair the offset was 0.074 LSB.
+
+Wrong decisions from latch kickback
+   At reset the latch input pair pulled the last stage's outputs down by up
+   to 0.45 V. A fully steered output went below VSS, its auto-zero switch
+   turned on, and the stored level moved by about 40 mV, so two decisions
+   in eight went wrong at tt and at ff_1v32_85. Antiparallel NMOS diodes on
+   the last two stages cleared tt, and 0.3 pF on the last stage cleared ff.
+   At 0.5 pF ss_1v08_m40 failed, so stage 1's load capacitor was cut by
+   12 %. The offset at ff_1v32_85 rose to 0.145 LSB with these changes and
+   is 0.120 LSB with longer latch cross-coupled pairs, still over the row.
+
+Held reference measured from an enabled comparator
+   The co-simulated logic starts with its synchroniser at zero, so the
+   state machine sat in reset and calibration started at 0.15 us, before
+   the measured reset. The held-reference bench now lets the logic
+   calibrate once and disable the comparator before the measured 3 us
+   reset. The comparator also holds both plates of C_s at VSS while
+   disabled.
+
+One-sided loop break on a differential stage
+   Breaking the stage 3 auto-zero loop on one side only read -1.7 dB of
+   loop gain with no unity crossing, because the common mode has no loop
+   gain. The preamp loop bench injects on both sides in antiphase.
+
 Logic co-simulation
 -------------------
 
@@ -172,6 +255,12 @@ Done aliased onto b1
 
 Calibrate bench
 ---------------
+
+Code input before done
+   With the 120-clock sequence done rises at 23.15 us, after the first code
+   window of the old bench at 22 us, so code 0 would have been applied
+   during the search. The code file starts at 24 us, and the calibrate
+   measurement fails when a code arrives before done.
 
 Calibrate run of 5 minutes at tt
    ngspice takes the transient's print step (1 ns) as its largest time

@@ -72,10 +72,13 @@ DNL misses are open. Each stands on the pending list.
 | `spice/core.sp` | main ladder b1 to b7, termination, trimmed branches with calibration ladders, switch pairs |
 | `spice/driver.sp` | gate driver for one switch pair |
 | `spice/buffer.sp` | folded-cascode Miller two-stage buffer, PMOS input |
-| `spice/comparator.sp` | sampling switch and C_s, two auto-zeroed preamp stages with a replica side, StrongARM latch |
+| `spice/comparator.sp` | sampling switch and 22 pF C_s, resistor-loaded first stage against a driven diode copy, three limited auto-zeroed stages, StrongARM latch |
 | `spice/bias.sp` | self-biased reference with start-up, mirrors for buffer and comparator |
 | `spice/pamlad.sp` | top level: ladder with drivers, buffer, comparator, bias |
 | `rtl/` | reset synchroniser, calibration state machine, trim and code registers, d_cosim wrapper |
+| `layout/core.py` | the drawn core: klayout.db script with the kit's rppd and nmos PCells |
+| `layout/merge_fingers.py` | merges the extracted core's transistor fingers back into devices for the benches |
+| `model/ladder.py` | nodal solve of the ladder that sets the series resistors R_A |
 
 ## Running
 
@@ -90,8 +93,11 @@ make test
 ```
 
 `make signoff` runs every check at every corner, which is what CI does
-through `.ci/run`. `make plots` remakes the datasheet's plots from runs at
-tt.
+through `.ci/run`. `make layout` draws the core into build/layout, and
+`make extract` extracts it for the benches, which simulate the extracted
+core. `make crossings` runs the crossing corners outside CI (doc/crossings.rst),
+`make ladder` prints the solved series resistors, and `make plots` remakes
+the datasheet's plots from runs at tt.
 
 ## Tools
 

@@ -11,29 +11,54 @@ more than absolute gain.
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | VREFH, VREFL | analog input | ladder references, 0.30 V and 0.10 V, at most 1 Ohm source resistance |
-| OUT | analog output | VREFL + (VREFH - VREFL) x code / 1024, nominal, into 2 pF |
+| OUT | analog output | about VREFL + 0.976 x (VREFH - VREFL) x code / 1024 into 2 pF (gain error about -2.4 %, linearity endpoint-fit); not valid until done rises, because it moves over the calibration codes |
 | clk | input | 10 MHz |
-| rst_n | input | asynchronous assert, synchronised release; calibration starts at release |
+| rst_n | input | asynchronous assert, synchronised release; calibration starts at release. Held low at least 10 us after VDD reaches 1.08 V |
 | code[9:0] | input | output code, registered on the rising clk edge once done is high |
 | done | output | calibration finished and the output follows code |
 
 ## Operation
 
 Hold rst_n low for at least 10 us after VDD reaches 1.08 V, so that the bias
-has started and the buffer has settled. Two clocks after rst_n rises the
-logic enables the comparator and its bias and waits 8 clocks. It then
-trims b8, b9 and b10 in that order. For each branch the comparator holds
-the ladder output for all lower branches on plus one LSB (7 clocks of
-auto-zero, 1 clock of release) and compares it in five trials of 4 clocks
-with the branch alone, from the trim code's most significant bit down.
-During a branch's trials one half of its calibration ladder's termination
-sits on VREFL, which places the search result in the middle of the final
-trim step. The comparator is then switched off and done rises. The whole
-sequence takes 95 clocks (9.5 us at 10 MHz).
+has started and the buffer has settled. A later recalibration needs rst_n
+low for at least 3 us with the supply up. During reset the comparator is
+enabled and auto-zeroed, and the ladder sits at b8's reference code (b1 to
+b7 and the termination high), so the first reference is sampled while
+reset is held.
 
-Trim codes are held in registers that reset to 16, the middle of the
+Two clocks after rst_n rises the logic opens the auto-zero and trims b8,
+b9 and b10 in that order. Each trim is five trials from the trim code's
+most significant bit down, each with three clocks for the preamplifier to
+settle and one decision clock. The latch is strobed in the second half of
+the decision clock. The fifth trial is strobed on three consecutive clocks
+and decided by the majority. During a branch's trials one half of its
+calibration ladder's termination sits on VREFL, which places the search
+result in the middle of the final trim step. Before b9 and b10 the
+comparator samples their reference (all lower branches on, with the
+trims already found, plus one LSB) for 24 clocks. The comparator is then
+switched off and done rises. The sequence takes 120 clocks (12.0 us at
+10 MHz) from reset release.
+
+| phase | clocks |
+|---|---|
+| reset synchroniser, b8's reference already held | 2 |
+| b8 auto-zero release | 1 |
+| b8 trials, 5 of 4 clocks, and two more strobes | 22 |
+| b9 and b10 each, reference phase | 24 |
+| b9 and b10 each, release, trials and strobes | 23 |
+| finish, comparator off, done | 1 |
+
+OUT is not valid until done rises, because it moves over the calibration
+codes. Trim codes are held in registers that reset to 16, the middle of the
 range. One trim step moves a branch weight by about 0.5 LSB, so the range
 is about +-8 LSB around the nominal weight.
+
+| register | bits | reset | meaning |
+|---|---|---|---|
+| trim8 | 5 | 16 | b8's calibration ladder code, set by the search |
+| trim9 | 5 | 16 | b9's calibration ladder code |
+| trim10 | 5 | 16 | b10's calibration ladder code |
+| code | 10 | 0 | output code, loaded on every rising clk edge once done is high |
 
 The logic is synchronous to the rising edge of clk. After done, the code
 register loads code on every rising edge and the output settles within
