@@ -34,36 +34,49 @@ rst>|                                           |<------------------------+
 
 ## Results at tt
 
-Schematic figures at tt (1.20 V, 27 C) from the sign-off run of this
-revision (`signoff run signoff/pamlad.toml`), each with the bench that made
-it. The other corners and the mismatch samples are in the datasheet.
+Figures at tt (1.20 V, 27 C) from the sign-off run of this revision
+(`signoff run signoff/pamlad.toml`), each with the bench that made it.
+Benches that hold the core simulate its extraction (capacitance only), and
+the other blocks are schematics. The other corners and the mismatch samples
+are in the datasheet.
 
 | figure | value at tt | limit | bench |
 |---|---|---|---|
-| calibration clocks, reset release to done | 95 | at most 128 | calibrate |
+| calibration clocks, reset release to done | 120 | at most 128 | calibrate |
 | trim codes found for b8, b9, b10 | 16, 16, 16 | | calibrate |
-| worst major-carry DNL after calibration, 2 mismatch seeds | 0.246 LSB | at most 0.5 LSB | calibrate |
-| worst endpoint-fit error over the code set | 0.129 LSB | at most 1 LSB | calibrate |
+| worst major-carry DNL after calibration, 2 mismatch seeds | 0.180 LSB | at most 0.5 LSB | calibrate |
+| worst endpoint-fit error over the code set | 0.142 LSB | at most 1 LSB | calibrate |
 | supply current after calibration | 69.2 uA | at most 250 uA | calibrate |
 | full-scale settling to 0.5 LSB into 2 pF | 140 ns | at most 300 ns | settle |
 | buffer phase margin, worst output level | 72.0 deg | at least 55 deg | buffer_loop |
 | buffer unity-gain frequency | 15.6 MHz | | buffer_loop |
-| comparator input noise, estimate | 0.199 LSB | at most 0.25 LSB | cmp_noise |
-| preamp phase margin, worst stage | 97.2 deg | at least 55 deg | preamp_loop |
+| comparator noise, held and per decision, estimate | 13.9 and 18.9 uV | | cmp_noise |
+| comparator noise, quadrature sum, estimate | 0.123 LSB | at most 0.25 LSB | cmp_noise |
+| power-ups with a carry beyond 0.5 LSB from noise, estimate | 0.76 % | at most 1 % | cmp_noise |
+| comparator offset, 3 sigma of 6 seeds | 0.036 LSB | at most 0.1 LSB | residual_offset |
+| comparator current, enabled | 128 uA | at most 200 uA | comparator_memory |
+| wrong decisions right after an 8 LSB trial | 0 of 12 | 0 | comparator_memory |
+| preamp phase margin, worst stage | 104.2 deg | at least 55 deg | preamp_loop |
 | bias start-up after the supply reaches 90 % | 0.33 us | at most 5 us | startup |
 | trim step, smallest and largest | 0.475 to 0.546 LSB | 0.4 to 0.6 LSB | trim_sweep |
 | superposition error, codes 511 and 1023 | 0.019 LSB | at most 0.05 LSB | superposition |
-| held reference error at auto-zero release | 0.013 LSB | at most 0.05 LSB | held_reference |
+| held reference error, worst of three releases | 0.006 LSB | at most 0.05 LSB | held_reference |
 | buffer endpoint error at 85 C | 0.011 LSB | at most 0.1 LSB | buffer_endpoint |
+| core area, drawn | 0.0518 mm2 | | signoff/core.toml |
 
-At ss_1v08_m40 one calibrate run takes 3 min 3 s on one thread (run
-`signoff sim signoff/pamlad.toml calibrate --corner ss_1v08_m40 --samples 0`),
-and the whole sign-off run takes 9 min 52 s on 8 cores (all of `.ci/run`
-on a clean clone, installs included, took 10 min 40 s). The sign-off
-verdict of this revision is SIGNOFF OPEN: the model, the drawn core, the
-logic bench and flow are not built yet, and the comparator's offset at
-ff_1v32_85, its decision memory at ss_1v08_m40 and its noise's share of
-DNL misses are open. Each stands on the pending list.
+The drawn core passes its own sign-off (`signoff run signoff/core.toml`:
+no DRC error, LVS match, extraction, and its carry row), and its planted
+wiring fault fails LVS. The sign-off verdict of the whole circuit is
+SIGNOFF OPEN: the model, the logic bench, reset test and flow are not built
+yet, and the comparator's offset and the share of power-ups with a carry
+beyond 0.5 LSB miss at ff_1v32_85. Each stands on the pending list with its
+best figure and attempts.
+
+On the extracted core one calibrate run takes about 10 minutes on one
+thread and one held_reference run about 30, about three times the schematic
+runs. The whole sign-off run of the circuit took 58 minutes for its rows
+on 8 cores, with the crossing runs sharing the machine, which is over the
+30 minutes that CI aims at.
 
 ## Blocks
 
