@@ -58,10 +58,14 @@ SHORTEST := trim_sweep settle buffer_loop buffer_endpoint comparator_memory star
 
 .PHONY: crossings
 crossings: cosim extract
-	signoff sim $(CONFIG) $(COMPARATOR_BENCHES) --corner ss_1v08_m40 --at temp=85 \
+	signoff sim $(CONFIG) $(sort $(COMPARATOR_BENCHES) $(SHORTEST)) --corner ss_1v08_m40 --at temp=85 \
 	    --out build/crossings/slow_hot
-	signoff sim $(CONFIG) $(COMPARATOR_BENCHES) --corner ff_1v32_85 --at vdd=1.08 --at temp=-40 \
-	    --out build/crossings/fast_cold
+	signoff sim $(CONFIG) $(sort $(COMPARATOR_BENCHES) $(SHORTEST)) --corner ff_1v32_85 \
+	    --at vdd=1.08 --at temp=-40 --out build/crossings/fast_cold
+	signoff sim $(CONFIG) $(SHORTEST) --corner ss_1v08_m40 --at vdd=1.32 \
+	    --out build/crossings/slow_cold_high
+	signoff sim $(CONFIG) $(SHORTEST) --corner ff_1v32_85 --at vdd=1.08 \
+	    --out build/crossings/fast_hot_low
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_1v32_85_rwcs,ss_1v08_m40_rbcs \
 	    --out build/crossings/passives
 

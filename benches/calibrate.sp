@@ -1,5 +1,8 @@
 * pamlad whole circuit: power-up, calibration through the logic, then conversion
 
+* KLU, because on the extracted core the default solver's factor takes two thirds of a run
+.option klu
+
 .include spice/pamlad.sp
 
 .param tclock=100n trelease=11.2u tstop=35u

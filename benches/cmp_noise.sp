@@ -60,7 +60,10 @@ xcap2 cap_top 0 cap_cmim w=60.55u l=60.55u
 xcap3 cap_top 0 cap_cmim w=60.55u l=60.55u
 xcap4 cap_top 0 cap_cmim w=60.55u l=60.55u
 
-* ladder at codes 0 and 1023, trims at 16 and halves in operation, for the endpoint LSB
+* ladder at codes 0 and 1023, trims at 16 and halves in operation, for the endpoint LSB.
+* It joins the circuit only for its two operating points, because its extracted core
+* made every noise frequency point more than ten times slower.
+.param with_ladder=0
 vrefh refh_source 0 {vrefh}
 rrefh refh_source refh 1
 vrefl refl_source 0 {vrefl}
@@ -68,12 +71,14 @@ rrefl refl_source refl 1
 vcode code 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
+.if (with_ladder == 1)
 xlsb vdd 0 refh refl n10_l
 + code code code code code code code code code code low
 + low low low low high high
 + low low low low high high
 + low low low low high high
 + pamlad_ladder
+.endif
 
 .control
 set num_threads=1
@@ -114,6 +119,8 @@ noise v(held) vin dec 20 50k 1g
 let held_uv = 1e6*onoise_total
 
 * endpoint LSB of the ladder
+alterparam with_ladder=1
+reset
 op
 let top = v(n10_l)
 set top_value = $&top

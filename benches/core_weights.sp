@@ -1,5 +1,8 @@
 pamlad core alone, carry errors at trim code 16
 
+* KLU, because on the extracted core the default solver's factor takes two thirds of a run
+.option klu
+
 .csparam lsb={(vrefh - vrefl) / 1024}
 
 vrefh vrefh_source 0 {vrefh}

@@ -1,5 +1,8 @@
 pamlad held reference at each auto-zero release, through the calibration sequence
 
+* KLU, because on the extracted core the default solver's factor takes two thirds of a run
+.option klu
+
 .include spice/pamlad.sp
 
 .param treset=13.5u twidth=3u
@@ -89,7 +92,7 @@ rb1 l_b1 b1 200
 .control
 set num_threads=1
 save v(n10) v(az) v(cmp_en)
-tran 2n 26.4u 0 2n
+tran 5n 26.4u 0 5n
 
 * The charge current into C_s still flows at release and pulls n10 below the settled
 * reference. Once C_s floats, n10 returns to that reference within the release clock,

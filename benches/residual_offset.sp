@@ -31,16 +31,16 @@ ccmp cmp 0 5f
 set num_threads=1
 save v(cmp)
 
-* bisection over the trial input, 2 LSB either side
+* bisection over the trial input, 2 LSB either side, ten steps to 0.004 LSB
 setplot const
 let low = -2*lsb
 let high = 2*lsb
-repeat 14
+repeat 10
   setplot const
   let middle = (low + high)/2
   alterparam trial = $&middle
   reset
-  tran 1n 3.9u 0 1n
+  tran 2n 3.9u 0 2n
   meas tran decision find v(cmp) at=3.898u
   set decided = $&decision
   destroy all

@@ -1,5 +1,8 @@
 pamlad full-scale step of ladder and buffer, code 0 to 1023 and back
 
+* KLU, because on the extracted core the default solver's factor takes two thirds of a run
+.option klu
+
 vdd vdd_source 0 {vdd}
 rvdd vdd_source VDD 0.5
 vbuffer vdd_source VDDB 0

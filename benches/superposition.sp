@@ -1,5 +1,8 @@
 pamlad ladder superposition of single-bit weights
 
+* KLU, because on the extracted core the default solver's factor takes two thirds of a run
+.option klu
+
 .csparam lsb={(vrefh - vrefl) / 1024}
 
 vdd vdd_source 0 {vdd}

@@ -1,5 +1,8 @@
 pamlad trim sweep of the three calibrated branches
 
+* KLU, because on the extracted core the default solver's factor takes two thirds of a run
+.option klu
+
 vdd vdd_source 0 {vdd}
 rvdd vdd_source VDD 0.5
 vrefh vrefh_source 0 {vrefh}

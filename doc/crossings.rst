@@ -4,9 +4,11 @@ Crossing runs
 The sign-off corners pair slow transistors with cold, low supply and
 resistors and capacitors at wcs, and fast transistors with hot, high
 supply and bcs. The specification's ranges also allow the crossings below,
-which are run outside CI by ``make crossings``. Each block's shortest bench
-and every comparator bench were run there once, without mismatch unless
-noted. Benches that hold the core simulate its extraction.
+which are run outside CI by ``make crossings``. Every comparator bench and
+each block's shortest bench were run at slow and hot and at fast and cold,
+and each block's shortest bench at the other four, once and without
+mismatch unless noted. Benches that
+hold the core simulate its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +23,12 @@ noted. Benches that hold the core simulate its extraction.
    * - fast and cold at low supply
      - ff transistors, 1.08 V, -40 C, bcs
      - ``signoff sim signoff/pamlad.toml ... --corner ff_1v32_85 --at vdd=1.08 --at temp=-40``
+   * - slow and cold at high supply
+     - ss transistors, 1.32 V, -40 C, wcs
+     - ``signoff sim signoff/pamlad.toml ... --corner ss_1v08_m40 --at vdd=1.32``
+   * - fast and hot at low supply
+     - ff transistors, 1.08 V, 85 C, bcs
+     - ``signoff sim signoff/pamlad.toml ... --corner ff_1v32_85 --at vdd=1.08``
    * - ff with wcs passives
      - ff transistors, 1.32 V, 85 C, resistors and capacitors at wcs
      - ``signoff sim crossings/pamlad_crossings.toml ... --corner ff_1v32_85_rwcs``
@@ -37,89 +45,119 @@ Results
 -------
 
 Every figure below was read from the run folders under
-``build/crossings/`` made by the commands above on the circuits of this
-revision. A dash means that the bench was not run at that
-crossing.
+``build/crossings/`` made by the commands above. A dash means that the
+bench was not run at that crossing. The benches that hold the ladder
+(settling, trim sweep, held reference) were run on the circuits of this
+revision. The comparator's noise, memory, current, offset and preamp loop
+at slow and hot, and the buffer and bias benches at slow and hot and at
+fast and cold, come from the previous revision's runs, whose comparator,
+buffer and bias are the same; that offset run bisected in 14 steps rather
+than 10.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 17 19
+   :widths: 22 13 13 13 13 13 13
 
    * - Figure (limit)
      - slow and hot
      - fast and cold
+     - slow and cold, 1.32 V
+     - fast and hot, 1.08 V
      - ff, wcs passives
      - ss, bcs passives
    * - buffer phase margin (at least 55 deg)
      - 75.8 deg
      - 66.5 deg
+     - 71.1 deg
+     - 61.7 deg
      - 74.4 deg
      - 68.0 deg
-   * - buffer endpoint error (at most 0.1 LSB)
+   * - buffer endpoint error at 85 C (at most 0.1 LSB)
      - 0.026 LSB
-     - 0.004 LSB
-     - 0.012 LSB (85 C)
-     - 0.036 LSB (85 C)
+     - 0.004 LSB (-40 C)
+     - 0.011 LSB
+     - 0.008 LSB
+     - 0.012 LSB
+     - 0.036 LSB
    * - bias start-up (at most 5 us)
      - 0.21 us
      - 0.27 us
+     - 0.24 us
+     - 0 us
      - 0 us
      - 0.39 us
    * - full-scale settling (at most 300 ns)
-     - --
-     - --
+     - 168.1 ns
+     - 118.2 ns
+     - 134.6 ns
+     - 130.1 ns
      - 160.7 ns
-     - 110.9 ns
+     - 110.8 ns
    * - trim step, smallest to largest (0.4 to 0.6 LSB)
-     - --
-     - --
-     - not finished
+     - 0.460 to 0.539 LSB
+     - 0.466 to 0.547 LSB
+     - 0.481 to 0.545 LSB
+     - 0.467 to 0.547 LSB
+     - 0.482 to 0.544 LSB
      - 0.446 to 0.543 LSB
    * - split-half shift (0.2 to 0.3 LSB)
-     - --
-     - --
-     - not finished
+     - 0.225 to 0.272 LSB
+     - 0.229 to 0.277 LSB
+     - 0.239 to 0.276 LSB
+     - 0.229 to 0.277 LSB
+     - 0.239 to 0.275 LSB
      - 0.217 to 0.274 LSB
    * - comparator noise (at most 0.25 LSB)
      - 0.132 LSB
-     - not finished
+     - 0.111 LSB
+     - --
+     - --
      - 0.132 LSB
      - 0.112 LSB
    * - power-ups with a carry beyond 0.5 LSB (at most 1 %)
      - 1.3 %
-     - not finished
+     - 0.35 %
+     - --
+     - --
      - 1.3 %
      - 0.36 %
    * - wrong decisions after an 8 LSB trial (0)
      - 0
-     - not finished
+     - 0
+     - 0
+     - 0
      - 0
      - 0
    * - comparator current, enabled (at most 200 uA)
      - 107 uA
-     - not finished
+     - 128 uA
+     - 125 uA
+     - 134 uA
      - 130 uA
      - 125 uA
    * - comparator offset, mean and 3 sigma of 6 seeds (within 0.1 LSB)
      - 0.015, 0.046 LSB
-     - not finished
+     - 0.011, 0.029 LSB
+     - --
+     - --
      - --
      - --
    * - preamp phase margin (at least 55 deg)
      - 106.5 deg
-     - not finished
+     - 101.8 deg
+     - --
+     - --
      - --
      - --
    * - held reference error (at most 0.05 LSB)
-     - not finished
-     - not finished
+     - 0.016 LSB
+     - 0.003 LSB
+     - --
+     - --
      - --
      - --
 
-Every figure that was run meets its limit except the share of power-ups
-with a carry beyond 0.5 LSB, which is 1.3 % at slow and hot and at ff with
-wcs passives, as at ff_1v32_85 (1.9 %). That row stands on the pending list
-for the sign-off corner already, and the crossings add no new case. The
-runs marked "not finished" were still running when this revision was made
-(held_reference takes about 30 minutes a run on the extracted core), so
-those crossings stay on the pending list.
+Every figure meets its limit except the share of power-ups with a carry
+beyond 0.5 LSB, which is 1.3 % at slow and hot and at ff with wcs
+passives, as at ff_1v32_85 (1.9 %). That row stands on the pending list for
+the sign-off corner already, and the crossings add no new case.

@@ -73,6 +73,23 @@ Whole-circuit runs five to ten times slower on the extracted core
    one mismatch draw, which the kit scales with the whole device area, as
    for the schematic's multi-finger devices.
 
+Sign-off run of 58 minutes on the extracted core
+   With merged fingers the extracted core still carries 4,346 coupling
+   capacitors between 318 nets. The sparse solver's factor then took about
+   two thirds of each transient (the first microsecond of held_reference:
+   109 s, against 37 s with KLU over the same 1,654 time points), and 183
+   of the trim sweep's 201 operating points fell back to gmin stepping. The
+   benches that hold the core run with KLU, which left every figure at tt
+   unchanged to the printed digits. The eight parallel drivers of each
+   trimmed branch became one driver eight times as wide
+   (``spice/branch_driver.sp``), which takes 168 of 585 transistors out of
+   every whole-circuit run. In cmp_noise the ladder copy that gives the
+   endpoint LSB joins the circuit only for its two operating points, since
+   it made every noise frequency point more than ten times slower. The offset
+   bisection stops after ten steps (0.004 LSB), and held_reference and
+   residual_offset take 5 ns and 2 ns as their largest steps, which gave the
+   same figures at tt as 2 ns and 1 ns.
+
 Bias
 ----
 

@@ -23,31 +23,10 @@ xd6 VDD VSS b6 g6 g6b pamlad_driver
 xd7 VDD VSS b7 g7 g7b pamlad_driver
 xdterm VDD VSS term gterm gtermb pamlad_driver
 
-* trimmed bits drive eight switch pairs each, so eight drivers in parallel
-xd8a VDD VSS b8 g8 g8b pamlad_driver
-xd8b VDD VSS b8 g8 g8b pamlad_driver
-xd8c VDD VSS b8 g8 g8b pamlad_driver
-xd8d VDD VSS b8 g8 g8b pamlad_driver
-xd8e VDD VSS b8 g8 g8b pamlad_driver
-xd8f VDD VSS b8 g8 g8b pamlad_driver
-xd8g VDD VSS b8 g8 g8b pamlad_driver
-xd8h VDD VSS b8 g8 g8b pamlad_driver
-xd9a VDD VSS b9 g9 g9b pamlad_driver
-xd9b VDD VSS b9 g9 g9b pamlad_driver
-xd9c VDD VSS b9 g9 g9b pamlad_driver
-xd9d VDD VSS b9 g9 g9b pamlad_driver
-xd9e VDD VSS b9 g9 g9b pamlad_driver
-xd9f VDD VSS b9 g9 g9b pamlad_driver
-xd9g VDD VSS b9 g9 g9b pamlad_driver
-xd9h VDD VSS b9 g9 g9b pamlad_driver
-xd10a VDD VSS b10 g10 g10b pamlad_driver
-xd10b VDD VSS b10 g10 g10b pamlad_driver
-xd10c VDD VSS b10 g10 g10b pamlad_driver
-xd10d VDD VSS b10 g10 g10b pamlad_driver
-xd10e VDD VSS b10 g10 g10b pamlad_driver
-xd10f VDD VSS b10 g10 g10b pamlad_driver
-xd10g VDD VSS b10 g10 g10b pamlad_driver
-xd10h VDD VSS b10 g10 g10b pamlad_driver
+* trimmed bits drive eight switch pairs each
+xd8 VDD VSS b8 g8 g8b pamlad_branch_driver
+xd9 VDD VSS b9 g9 g9b pamlad_branch_driver
+xd10 VDD VSS b10 g10 g10b pamlad_branch_driver
 
 * trim codes and split halves
 xd8_0 VDD VSS t8_0 g8_0 g8_0b pamlad_driver

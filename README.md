@@ -84,6 +84,7 @@ on 8 cores, with the crossing runs sharing the machine, which is over the
 |---|---|
 | `spice/core.sp` | main ladder b1 to b7, termination, trimmed branches with calibration ladders, switch pairs |
 | `spice/driver.sp` | gate driver for one switch pair |
+| `spice/branch_driver.sp` | gate driver for the eight switch pairs of a trimmed branch |
 | `spice/buffer.sp` | folded-cascode Miller two-stage buffer, PMOS input |
 | `spice/comparator.sp` | sampling switch and 22 pF C_s, resistor-loaded first stage against a driven diode copy, three limited auto-zeroed stages, StrongARM latch |
 | `spice/bias.sp` | self-biased reference with start-up, mirrors for buffer and comparator |
