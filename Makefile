@@ -38,6 +38,32 @@ test: setup
 ladder: setup
 	python3 model/ladder.py
 
+# Verilog-A models of the ladder, buffer and comparator for the model benches
+MODELS := pamlad_ladder pamlad_buffer pamlad_comparator
+
+.PHONY: model
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# model comparator of the logic bench
+.PHONY: logic logic-comparator
+logic-comparator: build/logic/comparator.osdi
+
+build/logic/comparator.osdi: benches/logic/comparator.va
+	mkdir -p build/logic
+	openvaf $< -o $@
+
+logic: cosim model logic-comparator
+	signoff sim $(CONFIG) logic --corner tt --out build/logic/run
+
+# the logic through the stock OpenROAD flow on ihp-sg13g2; its files stay in build/flow
+.PHONY: flow
+flow:
+	python3 flow/run_flow.py
+
 # the drawn core; the GDS stays under build/
 .PHONY: layout
 layout:
@@ -70,10 +96,12 @@ crossings: cosim extract
 	    --out build/crossings/passives
 
 # the datasheet's plots come from runs at tt; the PNG files are committed
-plots: setup
+plots: setup cosim model extract
 	signoff sim $(CONFIG) trim_sweep --corner tt --out build/plots/trim_sweep
 	signoff sim $(CONFIG) settle --corner tt --out build/plots/settle
+	signoff sim $(CONFIG) yield --corner tt --at vdd=1.08 --out build/plots/yield
 	python3 doc/plots.py
+	python3 doc/plots_model.py build/plots/yield/spec/yield
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 
 .include spice/pamlad.sp
 
-.param tclock=100n trelease=11.2u tstop=35u
+.param tclock=100n trelease=11.2u tstop=31u
 .csparam tclock={tclock} trelease={trelease} tstop={tstop} threshold={vdd/2}
 
 * supply ramp and references through their source resistance

@@ -99,9 +99,9 @@ tran 5n 26.4u 0 5n
 * so the return is the error held on C_s.
 let reset_start = treset
 meas tran enable_before find v(cmp_en) at=$&reset_start
-meas tran release1 when v(az)=threshold fall=4
-meas tran release2 when v(az)=threshold fall=5
-meas tran release3 when v(az)=threshold fall=6
+meas tran release1 when v(az)=threshold fall=1 td=$&reset_start
+meas tran release2 when v(az)=threshold fall=2 td=$&reset_start
+meas tran release3 when v(az)=threshold fall=3 td=$&reset_start
 let worst = 0
 foreach branch 8 9 10
   let release = release1

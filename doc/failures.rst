@@ -78,17 +78,23 @@ Sign-off run of 58 minutes on the extracted core
    capacitors between 318 nets. The sparse solver's factor then took about
    two thirds of each transient (the first microsecond of held_reference:
    109 s, against 37 s with KLU over the same 1,654 time points), and 183
-   of the trim sweep's 201 operating points fell back to gmin stepping. The
-   benches that hold the core run with KLU, which left every figure at tt
-   unchanged to the printed digits. The eight parallel drivers of each
+   of the trim sweep's 201 operating points fell back to gmin stepping.
+   The benches that hold the core run with KLU, which left every figure at
+   tt unchanged to the printed digits. The eight parallel drivers of each
    trimmed branch became one driver eight times as wide
    (``spice/branch_driver.sp``), which takes 168 of 585 transistors out of
    every whole-circuit run. In cmp_noise the ladder copy that gives the
    endpoint LSB joins the circuit only for its two operating points, since
-   it made every noise frequency point more than ten times slower. The offset
-   bisection stops after ten steps (0.004 LSB), and held_reference and
-   residual_offset take 5 ns and 2 ns as their largest steps, which gave the
-   same figures at tt as 2 ns and 1 ns.
+   it made every noise frequency point more than ten times slower. The
+   offset bisection stops after ten steps (0.004 LSB), and held_reference
+   and residual_offset take 5 ns and 2 ns as their largest steps, which
+   gave the same figures at tt as 2 ns and 1 ns. With these the
+   clean-clone CI took 30 minutes, 5 of them for the leg-polarity fault,
+   which reran the trim sweep at every corner. That fault is now caught by
+   the core-alone carry row of the core's own configuration, in 65 s. The
+   calibrate bench's code windows last 0.6 us, which moves each code's
+   level by at most 0.0006 LSB from the 1 us windows (calibrate runs at tt
+   and ff_1v32_85 of the sign-off run).
 
 Bias
 ----

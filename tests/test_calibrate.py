@@ -46,7 +46,8 @@ def write_results(folder, levels, trims=(9, 20, 4), enable_fall=23.0511e-6, vdd=
 def test_code_file():
     assert [code for _, code in WINDOWS] == [0, 127, 128, 255, 256, 511, 512, 1023, 341, 682, 64]
     starts = np.array([start for start, _ in WINDOWS])
-    assert np.diff(starts) == pytest.approx(np.full(len(starts) - 1, 1e-6))
+    assert starts[0] == pytest.approx(24e-6)
+    assert np.diff(starts) == pytest.approx(np.full(len(starts) - 1, 0.6e-6))
 
 
 def test_code_bits_msb_first(tmp_path):

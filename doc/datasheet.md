@@ -149,14 +149,12 @@ side, inside a substrate ring.
 
 Branch weight against trim code for each trimmed branch, with the
 termination half in operation and in the search position, at tt (run
-trim_sweep on the schematic, before the core was drawn; the extracted core
-gives the same weights within 1e-5 LSB at tt).
+trim_sweep on the extracted core, `make plots`).
 
 ![Settling](settle.png)
 
 Full-scale steps 0 to 1023 and back into 2 pF at tt (run settle on the
-schematic, before the core was drawn; the extracted core settles in
-140.1 ns against 140.1 ns).
+extracted core, `make plots`).
 
 ## Open items
 
