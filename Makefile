@@ -95,6 +95,11 @@ crossings: cosim extract
 	signoff sim $(CROSSINGS) $(SHORTEST) --corner ff_1v32_85_rwcs,ss_1v08_m40_rbcs \
 	    --out build/crossings/passives
 
+# the model's yield at every corner; sign-off runs it at tt, as its locked row says
+.PHONY: yield
+yield: setup cosim model extract
+	signoff sim $(CONFIG) yield --corner tt,ss_1v08_m40,ff_1v32_85 --at vdd=1.08 --out build/yield
+
 # the datasheet's plots come from runs at tt; the PNG files are committed
 plots: setup cosim model extract
 	signoff sim $(CONFIG) trim_sweep --corner tt --out build/plots/trim_sweep

@@ -29,7 +29,7 @@ yet. Rows that are not covered also stand on the pending list
        R at every code and the reference does not move.
      - Rows ``trim_step_min``, ``trim_step_max`` and ``trim_reference_move``
        (bench ``trim_sweep``) at every corner, and the planted fault
-       ``cal_leg_polarity``.
+       ``cal_leg_polarity``, which the core-alone carry row catches.
    * - R2
      - The series resistors R_A were set for each branch alone.
      - tt with stiff rails: trim code 16 leaves b9 3.9 LSB and b10 9.8 LSB
@@ -47,8 +47,9 @@ yet. Rows that are not covered also stand on the pending list
        and moves each branch's half to VREFL only during its own trials.
      - Rows ``trim_split_min`` and ``trim_split_max`` check the half's
        shift; ``dnl_major`` and ``function`` check the sequence on
-       transistors. The logic bench that asserts both controls in every
-       state is not built yet.
+       transistors. Row ``logic_bench`` (bench ``logic``) asserts the
+       termination and each half in every clock of the sequence, and the
+       planted fault ``logic_half_left_low`` leaves the halves on VREFL.
    * - R4
      - Lower switch pairs scaled by weight.
      - ss_1v08_m40: a 5 Ohm high-to-low difference scaled to 2.56 kOhm at
@@ -57,8 +58,9 @@ yet. Rows that are not covered also stand on the pending list
      - The same pair in every main leg, the termination and every S_k node
        (four in parallel there), with a high-to-low difference of at most
        5 Ohm at every corner.
-     - Row ``superposition`` (bench ``superposition``) at every corner. The
-       agreement row needs the model, which is not built yet.
+     - Row ``superposition`` (bench ``superposition``) at every corner, and
+       rows ``model_agree`` and ``model_inl_agree`` (bench ``agree``),
+       because the model is a network with the reference sources outside.
    * - R5
      - The trial phase was counted as a kT/C sample.
      - ff_1v32_85: the ladder's noise reaches the latch over the preamp's
@@ -128,8 +130,10 @@ yet. Rows that are not covered also stand on the pending list
      - Bench ``cmp_noise`` prints both totals and, from the seeded search
        in ``measure/carry_search.py``, the row ``comparator_dnl_miss``:
        0.0076 at tt and 0.0019 at ss_1v08_m40 (met), 0.019 at ff_1v32_85
-       (listed as pending, near the plan's floor). The model's miss share
-       waits for the model.
+       (listed as pending, near the plan's floor). The yield bench draws the
+       same noise and the residual offset into the model's calibration and
+       gives 0 %, 1.0 % and 4.5 % of 200 seeds (tt, ss_1v08_m40,
+       ff_1v32_85), reported beside it.
    * - S2
      - The first reference phase settled the top plate's kick, not a ladder
        step.
@@ -172,15 +176,18 @@ yet. Rows that are not covered also stand on the pending list
      - serious
      - Each calibration ladder is modelled as its network, and a project
        row compares model and transistor INL over the calibrate codes.
-     - Not covered yet: the model is not built (pending list).
+     - The model's calibration ladders are networks with every resistor a
+       parameter. Row ``model_inl_agree`` (bench ``agree``) compares the
+       endpoint INL over the calibrate codes with the transistors at the
+       same seed, at most 0.05 LSB.
    * - S6
      - The 1 Ohm INL line and the reference current were understated.
      - Network solve: VREFH supplies up to 69 uA at tt and 76 uA at bcs,
        and calibrated INL of 0.17 LSB becomes 0.32 LSB with the sources.
      - minor
      - 0.2 LSB booked for the sources.
-     - Not covered yet: the yield run with 1 Ohm sources needs the model.
-       The calibrate bench already drives the references through 1 Ohm.
+     - Bench ``yield`` drives the model through 1 Ohm reference sources, as
+       the calibrate bench drives the transistors.
    * - S7
      - Miss shares at tt and ss scaled every term like kT/C.
      - The ladder noise goes as the root of kTR times the bandwidth, with R
@@ -195,7 +202,7 @@ yet. Rows that are not covered also stand on the pending list
        ignored the -2.4 % gain error (24 LSB at full scale).
      - minor
      - The datasheet states the gain error in the port table, says that
-       the logic current is missing from the transient, and will add the
+       the logic current is missing from the transient, and adds the
        flow's power report.
-     - Datasheet. The flow is not built yet, so the logic's power is not
-       added yet (pending list).
+     - Datasheet, from bench ``flow`` (the routed logic's power at its slow
+       and fast corners).

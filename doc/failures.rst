@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was built, with its cause and fix.
-Figures are from the schematic at the corner named.
+Each failure met while the circuit, its layout, model, logic bench and flow
+were built, with its cause and fix. Figures are from the run and corner
+named, on the schematic unless the extracted core is named.
 
 Core
 ----
@@ -289,3 +290,79 @@ Calibrate run of 5 minutes at tt
    ngspice takes the transient's print step (1 ns) as its largest time
    step when none is given. With a largest step of 20 ns the edges are
    still found by the breakpoints and the error control.
+
+Model
+-----
+
+Switch resistances read at the wrong state
+   In the first yield run (tt, sample 12) the trim and half switches to S_k
+   read 7.1 Ohm in some operating points and 14.2 Ohm in others, because
+   their source sat at VREFL when the branch was off. A third operating
+   point measures each of these switches with its branch on, where it
+   carries 14 Ohm as in operation.
+
+Core run of 4.6 s with the buffer beside it
+   With the buffer in the core's deck, its operating point needed gmin
+   stepping over the whole circuit and its DC sweep solved the core again at
+   every point. The buffer has a run of its own with a nodeset for each
+   corner, which brought the core and buffer together to about 1.4 s a seed.
+
+Held noise caught from the previous clock
+   The held-noise source stepped on the rising clock edge, on which az also
+   falls, so the held reference could take the previous clock's draw. This
+   showed in the nominal tt run (seed 0), whose trims came out 15, 15, 14.
+   The held noise now steps on falling edges, and a noise-free run gives
+   16, 16, 16.
+
+Model comparator's offset spread understated
+   The model's comparator first took 0.036, 0.011 and 0.120 LSB as the 3
+   sigma of the residual offset at tt, ss_1v08_m40 and ff_1v32_85. Those
+   were earlier figures of the offset row, which judges the mean plus 3
+   sigma, so at ff_1v32_85 the spread about the mean (0.131 LSB in the
+   sign-off run of revision 1661753) was 9 % low. The sizes are the mean and
+   the 3 sigma about it of that run's six samples at each corner.
+
+Logic bench
+-----------
+
+Comparator model refused by OpenVAF
+   The model comparator's threshold-width parameter was named edge, which
+   is a reserved word of Verilog-AMS. It is named threshold_width.
+
+Expected trims from ideal switches
+   The nominal-ladder case first used the series resistors solved with
+   ideal switches (0.875R, 0.970R, 1.017R). With 9.3 and 11.5 Ohm switches
+   those give trims 15, 15, 14, not 16. The case uses the values solved
+   with the switches (0.8787R, 0.9704R, 1.0165R).
+
+Majority case expected by hand
+   The majority case's trims were written as 17, 17, 16, but the nodal
+   solve and the logic both give 17, 17, 18, because b10's upper bits see
+   b8 and b9 each one code high. The expected trims come from the nodal
+   solve.
+
+Flow
+----
+
+Two slack lines in one section
+   report_checks prints one path for each path group, the asynchronous
+   recovery and removal group from rst_n as well as the clk group, so the
+   first parser found two slack lines. It takes the worst over all paths
+   and checks that each path has its slack.
+
+Density rules on a small block
+   The kit's deck reported 15 errors on a 165 um die, all from its
+   whole-chip and 800 um window density rules. USE_FILL = 1 cleared
+   TopMetal1 and TopMetal2 and left 12, and at 50 % utilisation 13 remain.
+   These rules are judged on the filled die, so the bench prints them
+   apart (pending list).
+
+FLOW_HOME unset not caught
+   With FLOW_HOME unset the check passed, because an empty path joined with
+   Makefile found the project's own Makefile. The script requires an
+   absolute FLOW_HOME.
+
+Routing at the platform's tracks
+   With the platform's own tracks and global-route settings a run took
+   5.8 minutes, against 3.2 with tracks at 0.48 um by 0.42 um on Metal1 to
+   Metal5 and a layer adjustment of 0.3.

@@ -12,13 +12,13 @@ RELEASE = 1e-6
 RUN_CLOCKS = 125
 CLOCKS = 140
 
-# Comparator sizes at each corner from the sign-off run of signoff/pamlad.toml on the
-# 22 pF comparator: held and per-decision noise and the strobe correlation from the
-# cmp_noise bench, and the residual_offset bench's mean and 3 sigma over its six samples.
+# Comparator sizes at each corner from the sign-off run of revision 1661753: held and
+# per-decision noise and the strobe correlation from the cmp_noise bench, and the mean
+# and the 3 sigma about it of the residual_offset bench's six samples.
 COMPARATOR = {
-    "tt": {"held_uv": 13.86, "decision_uv": 18.92, "correlation": 0.411, "offset_lsb": 0.0063, "offset_3sigma_lsb": 0.036},
-    "ss_1v08_m40": {"held_uv": 11.51, "decision_uv": 15.78, "correlation": 0.512, "offset_lsb": 0.0226, "offset_3sigma_lsb": 0.011},
-    "ff_1v32_85": {"held_uv": 16.23, "decision_uv": 21.97, "correlation": 0.302, "offset_lsb": -0.0114, "offset_3sigma_lsb": 0.120},
+    "tt": {"held_uv": 13.86, "decision_uv": 18.92, "correlation": 0.411, "offset_lsb": 0.0059, "offset_3sigma_lsb": 0.0399},
+    "ss_1v08_m40": {"held_uv": 11.51, "decision_uv": 15.78, "correlation": 0.512, "offset_lsb": 0.0215, "offset_3sigma_lsb": 0.0128},
+    "ff_1v32_85": {"held_uv": 16.23, "decision_uv": 21.97, "correlation": 0.302, "offset_lsb": -0.0124, "offset_3sigma_lsb": 0.1313},
 }
 
 # logic output vector of the d_cosim wrapper, msb first

@@ -34,11 +34,13 @@ rst>|                                           |<------------------------+
 
 ## Results at tt
 
-Figures at tt (1.20 V, 27 C) from the sign-off run of this revision
-(`signoff run signoff/pamlad.toml`), each with the bench that made it.
-Benches that hold the core simulate its extraction (capacitance only), and
-the other blocks are schematics. The other corners and the mismatch samples
-are in the datasheet.
+Figures at tt (1.20 V, 27 C) from the sign-off run in the clean-clone CI of
+revision 1661753 (`signoff run signoff/pamlad.toml`), each with the bench
+that made it. Benches that hold the core simulate its extraction
+(capacitance only), the other blocks are schematics, and rows marked model
+come from the Verilog-A model, whose figures are from `make yield` on this
+revision (the comparator sizes of its calibration come from that sign-off
+run). The other corners and the mismatch samples are in the datasheet.
 
 | figure | value at tt | limit | bench |
 |---|---|---|---|
@@ -46,37 +48,52 @@ are in the datasheet.
 | trim codes found for b8, b9, b10 | 16, 16, 16 | | calibrate |
 | worst major-carry DNL after calibration, 2 mismatch seeds | 0.180 LSB | at most 0.5 LSB | calibrate |
 | worst endpoint-fit error over the code set | 0.142 LSB | at most 1 LSB | calibrate |
-| supply current after calibration | 69.2 uA | at most 250 uA | calibrate |
+| supply current after calibration, without the logic | 69.2 uA | at most 250 uA | calibrate |
+| logic power at 10 MHz, routed, worst of slow and fast | 49.3 uW | | flow |
 | full-scale settling to 0.5 LSB into 2 pF | 140 ns | at most 300 ns | settle |
 | buffer phase margin, worst output level | 72.0 deg | at least 55 deg | buffer_loop |
-| buffer unity-gain frequency | 15.6 MHz | | buffer_loop |
+| seeds with post-calibration INL at most 1 LSB, 200 at 1.08 V (model) | 100 % | at least 95 % | yield |
+| seeds with post-calibration INL at most 0.5 LSB (model) | 99.5 % | at least 95 % (stretch) | yield |
+| mean INL before and after calibration (model) | 0.430, 0.307 LSB | reported | yield |
+| mean worst DNL before and after calibration (model) | 0.517, 0.257 LSB | reported | yield |
+| model against transistors, calibrated 511 to 512 step, 2 seeds | 0.00004 LSB | at most 0.2 LSB | agree |
+| model against transistors, endpoint INL over the code set, 2 seeds | 0.0003 LSB | at most 0.05 LSB | agree |
 | comparator noise, held and per decision, estimate | 13.9 and 18.9 uV | | cmp_noise |
 | comparator noise, quadrature sum, estimate | 0.123 LSB | at most 0.25 LSB | cmp_noise |
 | power-ups with a carry beyond 0.5 LSB from noise, estimate | 0.76 % | at most 1 % | cmp_noise |
-| comparator offset, 3 sigma of 6 seeds | 0.036 LSB | at most 0.1 LSB | residual_offset |
-| comparator current, enabled | 128 uA | at most 200 uA | comparator_memory |
+| comparator offset, mean plus 3 sigma of 6 seeds | 0.046 LSB | at most 0.1 LSB | residual_offset |
+| comparator current, enabled and disabled | 128 uA, 0.01 uA | at most 200 uA, 1 uA | comparator_memory |
 | wrong decisions right after an 8 LSB trial | 0 of 12 | 0 | comparator_memory |
 | preamp phase margin, worst stage | 104.2 deg | at least 55 deg | preamp_loop |
 | bias start-up after the supply reaches 90 % | 0.33 us | at most 5 us | startup |
 | trim step, smallest and largest | 0.475 to 0.546 LSB | 0.4 to 0.6 LSB | trim_sweep |
+| operation minus search weight, smallest and largest | 0.235 to 0.276 LSB | 0.2 to 0.3 LSB | trim_sweep |
 | superposition error, codes 511 and 1023 | 0.019 LSB | at most 0.05 LSB | superposition |
 | held reference error, worst of three releases | 0.006 LSB | at most 0.05 LSB | held_reference |
 | buffer endpoint error at 85 C | 0.011 LSB | at most 0.1 LSB | buffer_endpoint |
+| logic bench, failed checks of 43,392 | 0 | 0 | logic |
+| logic outputs unknown after reset in Icarus | 0 | 0 | logic |
+| routed logic, worst setup and hold slack, slow and fast, 5 % derate | 29.32, 0.13 ns | at least 0 ns | flow |
+| routed logic, routing, DRC and antenna violations | 0 | 0 | flow |
 | core area, drawn | 0.0518 mm2 | | signoff/core.toml |
 
 The drawn core passes its own sign-off (`signoff run signoff/core.toml`:
-no DRC error, LVS match, extraction, and its carry row), and its planted
-wiring fault fails LVS. The sign-off verdict of the whole circuit is
-SIGNOFF OPEN: the model, the logic bench, reset test and flow are not built
-yet, and the comparator's offset and the share of power-ups with a carry
-beyond 0.5 LSB miss at ff_1v32_85. Each stands on the pending list with its
-best figure and attempts.
+no DRC error, LVS match, extraction, its carry row, and two planted
+faults, a wiring slip that LVS catches and a calibration leg of swapped
+polarity that the carry row catches). The sign-off verdict of the whole
+circuit is SIGNOFF OPEN, with 30 of its 32 items passed and both planted
+faults (a swapped trim driver, caught by the model's agreement row, and a
+branch half left on VREFL, caught by the logic bench) caught. The
+comparator's offset (mean plus 3 sigma 0.119 LSB) and the share of
+power-ups with a carry beyond 0.5 LSB (1.9 %) miss at ff_1v32_85. Each
+stands on the pending list with its best figure and attempts, as do the
+routed logic's density rules and the core area.
 
-On the extracted core one calibrate run takes about 10 minutes on one
-thread and one held_reference run about 30, about three times the schematic
-runs. The whole sign-off run of the circuit took 58 minutes for its rows
-on 8 cores, with the crossing runs sharing the machine, which is over the
-30 minutes that CI aims at.
+The clean-clone CI run (`.ci/run` with an empty HOME) took 25.6 minutes on
+8 cores: 22.3 minutes for the whole circuit's rows and 41 s for its
+faults. Benches that hold the extracted core run with KLU. The longest
+runs on one thread are held_reference (about 9 minutes) and calibrate
+(about 8 minutes, nine of them).
 
 ## Blocks
 
@@ -93,6 +110,10 @@ on 8 cores, with the crossing runs sharing the machine, which is over the
 | `layout/core.py` | the drawn core: klayout.db script with the kit's rppd and nmos PCells |
 | `layout/merge_fingers.py` | merges the extracted core's transistor fingers back into devices for the benches |
 | `model/ladder.py` | nodal solve of the ladder that sets the series resistors R_A |
+| `model/pamlad_ladder.va`, `model/pamlad_buffer.va` | Verilog-A model: the ladder as a resistor network, the buffer as an offset and a transfer curve |
+| `model/*.py`, `benches/yield.py`, `benches/agree.py` | the model's parameters at each seed from the extracted core, its calibration through the logic, yield and agreement |
+| `benches/logic/` | the logic's self-checking bench around the model, and its reset test in Icarus |
+| `flow/` | the logic through the stock OpenROAD flow on ihp-sg13g2 |
 
 ## Running
 
@@ -111,7 +132,9 @@ through `.ci/run`. `make layout` draws the core into build/layout, and
 `make extract` extracts it for the benches, which simulate the extracted
 core. `make crossings` runs the crossing corners outside CI (doc/crossings.rst),
 `make ladder` prints the solved series resistors, and `make plots` remakes
-the datasheet's plots from runs at tt.
+the datasheet's plots from runs at tt. `make model` compiles the Verilog-A
+models, `make logic` runs the logic bench, and `make flow` routes the logic
+through the stock flow into build/flow.
 
 ## Tools
 
@@ -121,9 +144,11 @@ against the specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands on the pending list (`signoff/pending`).
 
-The benches need ngspice 45 with XSPICE (d_cosim, vlnggen), Verilator, the
-IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy, pytest and
-matplotlib (`requirements.txt`). The logic runs inside ngspice through
+The benches need ngspice 45 with XSPICE (d_cosim, vlnggen), Verilator,
+OpenVAF for the Verilog-A models, Icarus Verilog 13 for the reset test,
+OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME` for the
+logic's flow, the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with
+numpy, pytest and matplotlib (`requirements.txt`). The logic runs inside ngspice through
 Verilator, because the Icarus route hangs with this design (Design
 failures, Logic co-simulation).
 
@@ -132,3 +157,4 @@ failures, Logic co-simulation).
 - `doc/datasheet.md`: ports, operation, characteristics over the corners.
 - `doc/design_review.rst`: the review's failing cases and what covers them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/crossings.rst`: the crossing runs outside CI and their figures.

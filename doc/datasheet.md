@@ -66,28 +66,30 @@ the settling time below.
 
 ## Characteristics
 
-Figures from the sign-off run of this revision (`signoff run
-signoff/pamlad.toml`), with the bench that made each. Every bench that holds
-the core simulates the drawn core's extraction (capacitance only, fingers
-merged); the other blocks are schematics. Corners are tt (1.20 V, 27 C),
+Figures from the sign-off run in the clean-clone CI of revision 1661753
+(`signoff run signoff/pamlad.toml`), with the bench that made each. Every
+bench that holds the core simulates the drawn core's extraction
+(capacitance only, fingers merged); the other blocks are schematics, and
+the model's figures are marked as such. Corners are tt (1.20 V, 27 C),
 ss_1v08_m40 (slow, 1.08 V, -40 C, resistors and capacitors at wcs) and
 ff_1v32_85 (fast, 1.32 V, 85 C, bcs). Mismatch rows use fixed seeds. The
-sign-off table marks these rows "on the schematic" because the blocks other
-than the core are schematics.
+sign-off table marks these rows "on the schematic" because the blocks
+other than the core are schematics.
 
 | figure | tt | ss_1v08_m40 | ff_1v32_85 | limit | bench |
 |---|---|---|---|---|---|
 | calibration clocks | 120 | 120 | 120 | at most 128 | calibrate |
 | major-carry DNL after calibration, without mismatch and 2 seeds | 0.037, 0.141, 0.180 LSB | 0.034, 0.159, 0.182 LSB | 0.040, 0.138, 0.180 LSB | at most 0.5 LSB | calibrate |
-| endpoint-fit error over the code set | 0.142 LSB | 0.100 LSB | 0.167 LSB | at most 1 LSB | calibrate |
-| supply current after calibration | 69.2 uA | 64.0 uA | 79.2 uA | at most 250 uA (tt) | calibrate |
+| endpoint-fit error over the code set, without mismatch | 0.142 LSB | 0.099 LSB | 0.166 LSB | at most 1 LSB | calibrate |
+| endpoint-fit error over the code set, 2 seeds | 0.190, 0.225 LSB | 0.166, 0.210 LSB | 0.211, 0.234 LSB | | calibrate |
+| supply current after calibration, logic not included | 69.2 uA | 64.0 uA | 79.2 uA | at most 250 uA (tt) | calibrate |
 | full-scale settling to 0.5 LSB, 2 pF | 140 ns | 136 ns | 117 ns | at most 300 ns | settle |
 | buffer phase margin, worst level | 72.0 deg | 74.9 deg | 62.6 deg | at least 55 deg | buffer_loop |
 | buffer endpoint error at 85 C | 0.011 LSB | 0.026 LSB | 0.010 LSB | at most 0.1 LSB | buffer_endpoint |
 | comparator noise, held and per decision, estimate | 13.9, 18.9 uV | 11.5, 15.8 uV | 16.2, 22.0 uV | | cmp_noise |
 | comparator noise, quadrature sum, estimate | 0.123 LSB | 0.102 LSB | 0.143 LSB | at most 0.25 LSB | cmp_noise |
 | power-ups with a carry beyond 0.5 LSB from noise, estimate | 0.76 % | 0.19 % | 1.9 % | at most 1 % (project) | cmp_noise |
-| comparator offset, mean and 3 sigma of 6 seeds | 0.006, 0.036 LSB | 0.023, 0.011 LSB | -0.011, 0.120 LSB | within 0.1 LSB (project) | residual_offset |
+| comparator offset, mean and 3 sigma of 6 seeds | 0.006, 0.040 LSB | 0.022, 0.013 LSB | -0.012, 0.131 LSB | mean plus 3 sigma at most 0.1 LSB (project) | residual_offset |
 | wrong decisions after an 8 LSB trial | 0 of 12 | 0 of 12 | 0 of 12 | 0 (project) | comparator_memory |
 | comparator current, enabled and disabled | 128 uA, 0.01 uA | 103 uA, 0.01 uA | 158 uA, 0.19 uA | at most 200 uA and 1 uA (project) | comparator_memory |
 | held reference error, worst of three releases | 0.0061 LSB | 0.0113 LSB | 0.0092 LSB | at most 0.05 LSB (project) | held_reference |
@@ -121,9 +123,99 @@ figure above is endpoint-fit.
 
 The supply current after calibration is taken from the transient and
 contains the buffer, the bias, the drivers and the disabled comparator. The
-logic runs as a co-simulated model in the benches, so its current is not
-included. The routed logic's power at 10 MHz will be added from the flow's
-report, which is not built yet.
+logic runs as a co-simulated model in the benches, so its current is not in
+the transient. The routed logic draws 32.4 uW at its slow corner (1.08 V)
+and 49.3 uW at its fast corner (1.32 V, -40 C) at 10 MHz with inputs that
+toggle once in ten clocks (bench flow), at most 37.3 uA. With that added
+the supply current at tt is at most 106.5 uA, against the limit of 250 uA.
+
+## Model
+
+The Verilog-A model (`model/pamlad_ladder.va`, `model/pamlad_buffer.va`,
+compiled by OpenVAF with `make model`) is a resistor network of the
+ladder, not a sum of bit weights. Every main leg is its switch pair and
+its resistors between the references and its node, each calibration
+ladder is its own network of legs, series resistors and split
+termination, and each switch is a high-side and a low-side on-resistance.
+The references keep their 1 Ohm source resistance in the benches. The
+buffer is an offset and a cubic transfer curve.
+
+The yield bench takes the model's parameters at each corner and mismatch
+seed from the transistors. Three operating points of the extracted core at
+that seed give every rppd device's resistance and every switch's
+on-resistance, each resistor placed in the network by the nets that it
+joins, and a DC sweep of the buffer at the corner gives its transfer. The
+model is then calibrated through the logic in d_cosim, with a model
+comparator whose held noise, correlated per-strobe noise and residual
+offset are drawn from the seed.
+
+| corner | held noise | per-decision noise | strobe correlation | offset mean, 3 sigma |
+|---|---|---|---|---|
+| tt | 13.86 uV | 18.92 uV | 0.411 | 0.006, 0.040 LSB |
+| ss_1v08_m40 | 11.51 uV | 15.78 uV | 0.512 | 0.022, 0.013 LSB |
+| ff_1v32_85 | 16.23 uV | 21.97 uV | 0.302 | -0.012, 0.131 LSB |
+
+The sizes come from the cmp_noise and residual_offset runs of the sign-off
+run of revision 1661753 and are held in `model/calibration.py`. The
+1024 codes are then a DC sweep of the calibrated model, before calibration
+at trim code 16 and after it. INL is endpoint-fit and DNL is the worst
+|DNL| over the codes.
+
+The sign-off run holds the yield rows at tt, as their limits set them.
+`make yield` runs the same 200 seeds at all three corners outside CI. The
+figures below come from its run on this revision, after the comparator
+sizes above were taken from the sign-off run, and the agreement figures
+from `signoff sim signoff/pamlad.toml agree` on this revision.
+
+| figure, model, 200 seeds at 1.08 V | tt | ss_1v08_m40 | ff_1v32_85 | limit |
+|---|---|---|---|---|
+| seeds with INL after calibration at most 1 LSB | 100 % | 100 % | 100 % | at least 95 % |
+| seeds with INL after calibration at most 0.5 LSB | 99.5 % | 99.5 % | 95.5 % | at least 95 % (stretch) |
+| mean INL before and after calibration | 0.430, 0.307 LSB | 0.399, 0.269 LSB | 0.459, 0.354 LSB | |
+| mean worst DNL before and after calibration | 0.517, 0.257 LSB | 0.517, 0.238 LSB | 0.518, 0.282 LSB | |
+| seeds with a carry beyond 0.5 LSB | 0 % | 1.0 % | 4.5 % | |
+
+The share of seeds with a carry beyond 0.5 LSB is higher here than the
+cmp_noise estimate (1.9 % at ff_1v32_85), because the model's calibration
+also draws the residual offset (3 sigma 0.131 LSB there). The agree bench
+runs the model's calibration at the seed of a transistor run, sets the
+trim codes that the model found on the transistor ladder (extracted core
+and drivers) and on the model, and compares the calibrated 511 to 512 step
+and the endpoint INL over the calibrate bench's codes.
+
+| figure, model and extracted core, 2 seeds | tt | ss_1v08_m40 | ff_1v32_85 | limit |
+|---|---|---|---|---|
+| model against transistors, 511 to 512 step | 0.00004 LSB | 0.00006 LSB | 0.00019 LSB | at most 0.2 LSB |
+| model against transistors, endpoint INL over the code set | 0.0003 LSB | 0.0003 LSB | 0.0015 LSB | at most 0.05 LSB (project) |
+
+## Logic
+
+The logic (rtl/) is a reset synchroniser, the calibration state machine
+and the trim and code registers. Its bench runs the logic in d_cosim
+against the ladder model and a model comparator in four cases: the
+nominal ladder with a reset asserted again during b9's trials, branches
+too heavy and too light, trims at both ends of the range (codes 0 and
+31), and a comparator whose three strobes on the fifth trial disagree.
+In every clock, in both phases, it checks every output against the
+sequence under Operation (43,392 checks, none failed). done is not in the
+co-simulation's 32-bit output vector, so it is checked through the code
+register, which loads on the clock after done rises. A reset test in
+Icarus starts with every input unknown, and no output of the logic is
+unknown after reset.
+
+The logic goes through the stock OpenROAD flow on ihp-sg13g2 (bench
+flow) at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a
+5 % derate at 10 MHz.
+
+| figure | value | limit |
+|---|---|---|
+| worst setup slack, slow and fast | 29.32 ns | at least 0 ns |
+| worst hold slack, slow and fast | 0.13 ns | at least 0 ns |
+| routing, DRC and antenna violations | 0 | 0 |
+| density rules of the kit's deck, judged on the filled die | 13 | listed as pending |
+| cells, flip-flops | 367, 56 | |
+| die | 136.1 um by 136.1 um, 0.0185 mm2 | |
+| power at 10 MHz, slow and fast | 32.4 uW, 49.3 uW | |
 
 ## Layout
 
@@ -156,10 +248,21 @@ trim_sweep on the extracted core, `make plots`).
 Full-scale steps 0 to 1023 and back into 2 pF at tt (run settle on the
 extracted core, `make plots`).
 
+![INL and DNL before and after calibration](inl_dnl.png)
+
+Endpoint-fit INL and DNL of the model before and after calibration for the
+seed of median improvement among 200 at tt and 1.08 V (run `make yield`,
+plotted by `make plots`).
+
+![Post-calibration INL over 200 seeds](yield_histogram.png)
+
+Post-calibration INL of the model over the 200 seeds at tt and 1.08 V
+(run `make yield`, plotted by `make plots`).
+
 ## Open items
 
-The items not met or not built are listed in the pending list
-(`signoff/pending`), which CI prints. The main ones are the Verilog-A model
-with its yield and agreement rows, the logic bench, reset test and flow,
-the comparator's offset at ff_1v32_85, and the share of power-ups whose
-carry misses 0.5 LSB from comparator noise at ff_1v32_85.
+The items not met are listed in the pending list (`signoff/pending`),
+which CI prints: the comparator's offset at ff_1v32_85, the share of
+power-ups whose carry misses 0.5 LSB from comparator noise at
+ff_1v32_85, the core area against the plan, and the density rules of the
+routed logic, which are judged on the filled die.
