@@ -48,15 +48,8 @@ build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# model comparator of the logic bench
-.PHONY: logic logic-comparator
-logic-comparator: build/logic/comparator.osdi
-
-build/logic/comparator.osdi: benches/logic/comparator.va
-	mkdir -p build/logic
-	openvaf $< -o $@
-
-logic: cosim model logic-comparator
+.PHONY: logic
+logic: cosim model
 	signoff sim $(CONFIG) logic --corner tt --out build/logic/run
 
 # the logic through the stock OpenROAD flow on ihp-sg13g2; its files stay in build/flow

@@ -17,8 +17,9 @@ nladder vdd 0 vrefh vrefl n10
 + t10_0 t10_1 t10_2 t10_3 t10_4 h10
 + ladder
 
-ncomparator vdd 0 n10 cmp_en az strobe disturbance cmp comparator
-.model comparator logic_comparator
+* the model benches' comparator, noiseless; disturbance adds to its input at the decisions
+ncomparator vdd 0 n10 0 disturbance cmp_en az strobe cmp comparator
+.model comparator pamlad_comparator
 rdisturbance disturbance_source disturbance 1k
 ccmp cmp 0 5f
 
@@ -81,7 +82,7 @@ rb1 l_b1 b1 200
 
 .control
 pre_osdi $ROOT/build/model/pamlad_ladder.osdi
-pre_osdi $ROOT/build/logic/comparator.osdi
+pre_osdi $ROOT/build/model/pamlad_comparator.osdi
 set num_threads=1
 
 save v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(term)

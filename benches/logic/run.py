@@ -13,7 +13,8 @@ from measure.run import MeasureError, emit, run_dir  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "logic")
 RTL = ["rtl/pamlad_reset_sync.sv", "rtl/pamlad_calibration.sv", "rtl/pamlad_logic.sv"]
-BUILT = ["build/cosim/pamlad_cosim.so", "build/model/pamlad_ladder.osdi", "build/logic/comparator.osdi"]
+BUILT = ["build/cosim/pamlad_cosim.so", "build/model/pamlad_ladder.osdi",
+         "build/model/pamlad_comparator.osdi"]
 VDD = 1.2
 LSB = 0.2 / 1024
 SOURCE_PAIRS = 8
