@@ -7,7 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "model")]
 import calibration  # noqa: E402
-import flow  # noqa: E402
+import sample_run  # noqa: E402
 import linearity  # noqa: E402
 import network  # noqa: E402
 import seed  # noqa: E402
@@ -19,18 +19,18 @@ LADDER = os.path.join(ROOT, "spice", "pamlad.sp")
 
 
 def measure():
-    setting = flow.Setting(os.environ)
+    setting = sample_run.Setting(os.environ)
     codes = sorted({code for _, code in read_codes(CODE_FILE)} | {0, 511, 512, 1023})
-    ladder, _, _ = flow.core_parameters(setting, with_buffer=False)
-    trims, _ = flow.calibrate(setting, ladder)
-    model = flow.ramps(setting, ladder, {}, {"after": trims}, node="n10")["after"]
+    ladder, _, _ = sample_run.core_parameters(setting, with_buffer=False)
+    trims, _ = sample_run.calibrate(setting, ladder)
+    model = sample_run.ramps(setting, ladder, {}, {"after": trims}, node="n10")["after"]
 
     results = os.path.join(setting.folder, "ladder_levels.txt")
     if os.path.exists(results):
         os.remove(results)
     deck = transistors.ladder_deck(setting.header, setting.netlist, LADDER, trims, codes,
                                    setting.vdd, setting.vrefh, setting.vrefl)
-    flow.simulate(setting, "ladder", deck)
+    sample_run.simulate(setting, "ladder", deck)
     measured = transistors.read_levels(results, codes)
     figures = transistors.agreement({code: float(model[code]) for code in codes}, measured)
     figures |= {f"trim{k}": trims[k] for k in network.TRIMMED}

@@ -7,7 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "model")]
 import calibration  # noqa: E402
-import flow  # noqa: E402
+import sample_run  # noqa: E402
 import linearity  # noqa: E402
 import network  # noqa: E402
 import seed  # noqa: E402
@@ -17,13 +17,13 @@ UNTRIMMED = {k: 16 for k in network.TRIMMED}
 
 
 def measure():
-    watch = flow.Stopwatch()
-    setting = flow.Setting(os.environ)
-    ladder, buffer, fit_error = flow.core_parameters(setting)
+    watch = sample_run.Stopwatch()
+    setting = sample_run.Setting(os.environ)
+    ladder, buffer, fit_error = sample_run.core_parameters(setting)
     watch.lap("core")
-    trims, _ = flow.calibrate(setting, ladder)
+    trims, _ = sample_run.calibrate(setting, ladder)
     watch.lap("calibration")
-    levels = flow.ramps(setting, ladder, buffer, {"before": UNTRIMMED, "after": trims})
+    levels = sample_run.ramps(setting, ladder, buffer, {"before": UNTRIMMED, "after": trims})
     watch.lap("ramp")
     figures = linearity.yield_figures(levels["before"], levels["after"])
     figures |= {f"trim{k}": trims[k] for k in network.TRIMMED}
