@@ -254,25 +254,47 @@ def clock_count(time, wave, vdd, release):
     return clocks_to_done(release, falls[0], CLOCK, FIRST_EDGE)
 
 
-RESET_CHECK = re.compile(r"^check (.+): (\d+) unknown, outputs ([01xz]+)$")
-RESET_FIGURE = re.compile(r"^unknown_outputs = (\d+)$")
-RESET_CHECKS = 18
+RESET_FIGURE = re.compile(r"^(\w+) = (\d+)$")
+RESET_UNKNOWN = re.compile(r"^unknown: (\w+(?:\[\d\])?) at \d+\.\d{3} ns, outputs [01xz]{33}$")
+RESET_FIGURES = ("checks", "clock_edges", "conversion_clocks", "unknown_outputs")
+
+# the reset test runs from reset assertion to release + 136 clocks, so done is
+# high before the last 16 rising edges
+RESET_EDGES = 333
+RESET_CONVERSION_CLOCKS = 136 - CAL_CLOCKS
 
 
 def reset_unknowns(text):
-    """Unknown output bits reported by the reset test, from its printed log."""
-    checks = 0
-    figure = None
+    """Output bits unknown at any time after reset assertion, from the reset test's log."""
+    figures = {}
+    named = set()
     for line in text.splitlines():
-        if RESET_CHECK.match(line):
-            checks += 1
-        elif match := RESET_FIGURE.match(line):
-            figure = int(match[1])
-    if figure is None:
-        raise MeasureError("the reset test printed no unknown_outputs")
-    if checks != RESET_CHECKS:
-        raise MeasureError(f"the reset test made {checks} checks, not {RESET_CHECKS}")
-    return figure
+        if line.startswith("unknown:"):
+            match = RESET_UNKNOWN.match(line)
+            if not match or match[1] in named:
+                raise MeasureError(f"the reset test printed an unreadable line: {line}")
+            named.add(match[1])
+        elif line.split(" ", 1)[0] in RESET_FIGURES:
+            match = RESET_FIGURE.match(line)
+            if not match or match[1] in figures:
+                raise MeasureError(f"the reset test printed an unreadable line: {line}")
+            figures[match[1]] = int(match[2])
+    missing = [name for name in RESET_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"the reset test printed no {', '.join(missing)}")
+    if figures["clock_edges"] != RESET_EDGES:
+        raise MeasureError(f"the reset test saw {figures['clock_edges']} clock edges,"
+                           f" not {RESET_EDGES}")
+    if figures["checks"] < RESET_EDGES:
+        raise MeasureError(f"the reset test made {figures['checks']} checks"
+                           f" over {RESET_EDGES} clock edges")
+    if figures["conversion_clocks"] != RESET_CONVERSION_CLOCKS:
+        raise MeasureError(f"the reset test saw {figures['conversion_clocks']} clocks"
+                           f" of conversion, not {RESET_CONVERSION_CLOCKS}")
+    if figures["unknown_outputs"] != len(named):
+        raise MeasureError(f"the reset test counted {figures['unknown_outputs']} unknown outputs"
+                           f" and named {len(named)}")
+    return figures["unknown_outputs"]
 
 
 def ladder_for(case):

@@ -198,19 +198,31 @@ def test_empty_waveform_file_fails(tmp_path):
         logic.read_waveforms(path)
 
 
-def reset_log(count, checks=logic.RESET_CHECKS):
-    lines = [f"check moment {n}: 0 unknown, outputs {'0' * 33}" for n in range(checks)]
-    return "\n".join(lines + [f"unknown_outputs = {count}"]) + "\n"
+def reset_log(unknown=(), checks=334, edges=logic.RESET_EDGES,
+              conversion=logic.RESET_CONVERSION_CLOCKS):
+    lines = [f"unknown: {name} at 15350.001 ns, outputs {'x' * 33}" for name in unknown]
+    lines += [f"checks = {checks}", f"clock_edges = {edges}", f"conversion_clocks = {conversion}",
+              f"unknown_outputs = {len(unknown)}",
+              "reset_test.sv:109: $finish called at 16975000 (1ps)"]
+    return "\n".join(lines) + "\n"
 
 
 def test_reset_log():
-    assert logic.reset_unknowns(reset_log(0)) == 0
-    assert logic.reset_unknowns(reset_log(3)) == 3
+    assert logic.reset_unknowns(reset_log()) == 0
+    assert logic.reset_unknowns(reset_log(["bits[0]", "bits[9]", "done"])) == 3
 
 
 @pytest.mark.parametrize("text", [
-    reset_log(0, checks=logic.RESET_CHECKS - 1),
-    reset_log(0).replace("unknown_outputs = 0", "unknown_outputs = none"),
+    reset_log().replace("unknown_outputs = 0", "unknown_outputs = none"),
+    reset_log().replace("unknown_outputs = 0\n", ""),
+    reset_log().replace("clock_edges", "clock edges"),
+    reset_log() + "checks = 334\n",
+    reset_log(["bits[0]"]).replace("at 15350.001 ns", "at 15350 ns"),
+    reset_log(["bits[0]"]).replace("unknown_outputs = 1", "unknown_outputs = 0"),
+    reset_log(["bits[0]", "bits[0]"]),
+    reset_log(checks=logic.RESET_EDGES - 1),
+    reset_log(edges=logic.RESET_EDGES - 2),
+    reset_log(conversion=0),
     "",
 ])
 def test_short_or_garbled_reset_log_fails(text):

@@ -1,5 +1,7 @@
 import importlib.util
 import os
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -11,6 +13,7 @@ SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))
 spec = importlib.util.spec_from_file_location("logic_bench", SCRIPT)
 run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
+FAULT = os.path.join(run.ROOT, "tests", "faults", "code_register_no_reset.patch")
 
 
 def points(text):
@@ -63,3 +66,18 @@ def test_missing_build_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "BUILT", ["build/logic/no_such_model.osdi"])
     with pytest.raises(run.MeasureError, match="not built"):
         run.measure()
+
+
+def test_reset_test_of_the_rtl(tmp_path):
+    assert run.reset_test(str(tmp_path)) == 0
+
+
+def test_code_register_without_reset_is_counted(tmp_path, monkeypatch):
+    tree = tmp_path / "tree"
+    shutil.copytree(os.path.join(run.ROOT, "rtl"), tree / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", FAULT], cwd=tree, check=True)
+    monkeypatch.setattr(run, "ROOT", str(tree))
+    assert run.reset_test(str(tmp_path)) == 10
+    log = (tmp_path / "reset_test.log").read_text()
+    # bits follow the unloaded register for the clock on which done rises
+    assert all(f"unknown: bits[{bit}] at 15350.001 ns" in log for bit in range(10))

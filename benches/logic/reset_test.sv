@@ -36,19 +36,41 @@ module reset_test;
 
   wire [32:0] outputs = {done, strobe, az, cmp_en, half, trim10, trim9, trim8, term, bits};
   logic [32:0] ever_unknown = '0;
+  logic        armed = 1'b0;
+  int          checks = 0;
+  int          clock_edges = 0;
+  int          conversion_clocks = 0;
 
-  // an output bit counts once, however many checks see it unknown
-  task automatic check(input string moment);
-    logic [32:0] unknown;
-    for (int i = 0; i < 33; i++) unknown[i] = $isunknown(outputs[i]);
-    ever_unknown |= unknown;
-    $display("check %s: %0d unknown, outputs %b", moment, $countones(unknown), outputs);
-  endtask
+  function automatic string output_name(input int index);
+    if (index < 10) return $sformatf("bits[%0d]", index);
+    if (index == 10) return "term";
+    if (index < 26) return $sformatf("trim%0d[%0d]", 8 + (index - 11) / 5, (index - 11) % 5);
+    if (index < 29) return $sformatf("half[%0d]", index - 26);
+    case (index)
+      29:      return "cmp_en";
+      30:      return "az";
+      31:      return "strobe";
+      default: return "done";
+    endcase
+  endfunction
 
-  task automatic wait_clocks(input int clocks);
-    repeat (clocks) @(posedge clk);
-    #(PERIOD / 4);
-  endtask
+  // Every change is checked 1 ps later, once its time step has settled, so
+  // that the order of zero-delay updates within a step is not counted.
+  always @(outputs or clk) begin
+    #0.001;
+    if (armed) begin
+      checks++;
+      for (int i = 0; i < 33; i++) begin
+        if ($isunknown(outputs[i]) && !ever_unknown[i]) begin
+          ever_unknown[i] = 1'b1;
+          $display("unknown: %s at %.3f ns, outputs %b", output_name(i), $realtime, outputs);
+        end
+      end
+    end
+  end
+
+  always @(posedge clk or negedge clk) if (armed) clock_edges++;
+  always @(posedge clk) if (armed && done === 1'b1) conversion_clocks++;
 
   initial begin
     rst_n = 1'bx;
@@ -58,37 +80,31 @@ module reset_test;
     // reset asserted between edges, every input still unknown
     #(3.3 * PERIOD);
     rst_n = 1'b0;
-    #1;
-    check("at reset");
-    wait_clocks(1);
-    check("reset, high phase");
-    #(PERIOD / 2);
-    check("reset, low phase");
-    wait_clocks(30);
-    check("reset, 31 clocks");
+    armed = 1'b1;
+    repeat (31) @(posedge clk);
 
     // release between edges; cmp is not read before the first decision, seven
     // clocks on, and code not before done, so both stay unknown for now
-    #(PERIOD * 0.3);
+    #(0.55 * PERIOD);
     rst_n = 1'b1;
-    #1;
-    check("at release");
-    for (int clocks = 1; clocks <= 6; clocks++) begin
-      wait_clocks(1);
-      check($sformatf("release + %0d clocks", clocks));
-      #(PERIOD / 2);
-      check($sformatf("release + %0d clocks, low phase", clocks));
-    end
+    repeat (6) @(posedge clk);
 
     // inputs driven, then through the calibration and into conversion
+    #(0.75 * PERIOD);
     cmp  = 1'b0;
     code = 10'h2a5;
     fork
-      forever @(negedge clk) cmp = ~cmp;
+      forever @(negedge clk) begin
+        cmp  = ~cmp;
+        code = ~code;
+      end
     join_none
-    wait_clocks(130);
-    check("release + 136 clocks");
+    repeat (130) @(posedge clk);
+    #(PERIOD / 4);
 
+    $display("checks = %0d", checks);
+    $display("clock_edges = %0d", clock_edges);
+    $display("conversion_clocks = %0d", conversion_clocks);
     $display("unknown_outputs = %0d", $countones(ever_unknown));
     $finish;
   end

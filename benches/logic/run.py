@@ -28,6 +28,7 @@ RELEASE = 2.0e-6
 RECALIBRATE = 3.0e-6
 CODES = [(0.0, 0x2A5), (124.5, 0x15A), (126.5, 0x3FF)]
 STOP_CLOCKS = 128
+RESET_SECONDS = 120
 
 # comparator input added at the three strobes of each fifth trial, in LSB; each
 # pattern has a strobe that disagrees with the majority at a different place
@@ -163,12 +164,16 @@ def check_case(folder, name, case):
 def reset_test(folder):
     image = os.path.join(folder, "reset_test.vvp")
     sources = [os.path.join(BENCH, "reset_test.sv")] + [os.path.join(ROOT, path) for path in RTL]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources,
-                              capture_output=True, text=True)
-    log = compiled.stdout + compiled.stderr
-    if compiled.returncode == 0:
-        ran = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
-        log += ran.stdout + ran.stderr
+    try:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources,
+                                  capture_output=True, text=True, timeout=RESET_SECONDS)
+        log = compiled.stdout + compiled.stderr
+        if compiled.returncode == 0:
+            ran = subprocess.run(["vvp", "-n", image], capture_output=True, text=True,
+                                 timeout=RESET_SECONDS)
+            log += ran.stdout + ran.stderr
+    except subprocess.TimeoutExpired as expired:
+        raise MeasureError(f"the reset test did not finish in {RESET_SECONDS} s: {expired.cmd[0]}")
     with open(os.path.join(folder, "reset_test.log"), "w") as handle:
         handle.write(log)
     if compiled.returncode != 0 or ran.returncode != 0:
