@@ -58,10 +58,17 @@ flow:
 	python3 flow/run_flow.py
 
 # the drawn core; the GDS stays under build/
+CORE_GDS := build/layout/pamlad_core.gds
+
+# the kit's PCell library writes its modules under fixed names in the temp folder,
+# where two runs at once race, so every run gets a temp folder of its own
 .PHONY: layout
 layout:
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	rm -f $(CORE_GDS)
+	tmp=$$(mktemp -d) && { TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	    klayout -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status; }
+	@test -s $(CORE_GDS) || { echo "layout: no GDS written to $(CORE_GDS)"; exit 1; }
 
 # Magic's extraction of the drawn core with the fingers merged into devices, which the
 # whole-circuit benches simulate

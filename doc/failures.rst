@@ -66,13 +66,14 @@ Implant spacing at a 2.4 um resistor pitch
 
 Whole-circuit runs five to ten times slower on the extracted core
    Magic extracts each finger of a PCell transistor as its own device, so
-   the core's 58 switch devices came back as 2,400 and a settle run took
-   16 min 22 s against 1 min 58 s on the schematic. The benches now
+   the core's 100 switch transistors came back as 2,400 and a settle run
+   took 16 min 22 s against 1 min 58 s on the schematic. The benches now
    simulate the extraction with the fingers merged back into devices
    (``layout/merge_fingers.py``, run by ``make extract``), which keeps every
-   wiring capacitor. Settle then takes 5 min 44 s at tt. Merged fingers share
-   one mismatch draw, which the kit scales with the whole device area, as
-   for the schematic's multi-finger devices.
+   wiring capacitor. The eight parallel pairs at each S_k share their nets,
+   so the merge gives 58 devices. Settle then takes 5 min 44 s at tt. Merged
+   fingers share one mismatch draw, which the kit scales with the whole
+   device area, as for the schematic's multi-finger devices.
 
 Sign-off run of 58 minutes on the extracted core
    With merged fingers the extracted core still carries 4,346 coupling
@@ -96,6 +97,20 @@ Sign-off run of 58 minutes on the extracted core
    calibrate bench's code windows last 0.6 us, which moves each code's
    level by at most 0.0006 LSB from the 1 us windows (calibrate runs at tt
    and ff_1v32_85 of the sign-off run).
+
+Stale GDS checked after two layout runs at once
+   The core's two layout faults run ``make layout`` at the same time, and
+   the kit's PCell library writes its preprocessed modules under fixed
+   names in the temp folder, where the two runs raced. A KLayout run could
+   then end with status 0 without drawing, and LVS checked the GDS already
+   in the build folder. About one run of the core's sign-off in four ended
+   SIGNOFF FAIL this way. Every layout run now has a temp folder of its
+   own, the GDS is deleted before drawing, and the target fails when no
+   GDS or an empty one is written. KLayout also ends with status 0 after a
+   ``sys.exit`` with a message, so ``layout/core.py`` exits with status 1
+   on its errors, among them a missing PCell library and a PCell drawn
+   empty. Five runs in a row of ``signoff run signoff/core.toml -j 2`` all
+   ended SIGNOFF PASS, in 81 to 88 s each.
 
 Bias
 ----

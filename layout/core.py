@@ -33,9 +33,18 @@ layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("pamlad_core")
+
+
+# klayout exits 0 on sys.exit with a message, so errors exit with status 1 here
+def fail(message):
+    print(f"layout/core.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 library = pya.Library.library_by_name("SG13_dev", "sg13g2")
 if library is None:
-    sys.exit("the SG13_dev library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+    fail("the SG13_dev library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+variants = set()
 
 
 def nm(value):
@@ -58,6 +67,7 @@ def label(level, text, x1, y1, x2, y2):
 
 def place(name, params, x, y):
     variant = layout.add_pcell_variant(library, library.layout().pcell_id(name), params)
+    variants.add(variant)
     top.insert(pya.CellInstArray(variant, pya.Trans(pya.Point(nm(x), nm(y)))))
 
 
@@ -239,7 +249,7 @@ for net, keys in sorted(nets_groups.items(), key=lambda item: -len(item[1])):
         if all(abs(x - other) >= (width + w) / 2 + SPACE or hi < a or lo > b for other, w, a, b in taken):
             break
     else:
-        sys.exit(f"no room for the trunk of {net}")
+        fail(f"no room for the trunk of {net}")
     taken.append((x, width, lo, hi))
     trunks[net] = x
 
@@ -284,7 +294,7 @@ for row_index in range(len(ROWS) - 1, -1, -1):
     bottom, upper = ROW_SPAN[ROWS[row_index][0]]
     row_y[row_index] = y + MARGIN - bottom
     if place_zone(3 * row_index + 2, row_y[row_index] + 1.0) > row_y[row_index] + min(SERIES.values()) - 1.0:
-        sys.exit(f"the tracks over row {row_index} do not fit")
+        fail(f"the tracks over row {row_index} do not fit")
     y = row_y[row_index] + upper + MARGIN
     y = place_zone(3 * row_index + 1, y)
     y = place_zone(3 * row_index, y)
@@ -303,6 +313,11 @@ for kind, row_index, x, params in bodies:
     else:
         width, fingers = params
         place("nmos", {"w": f"{width}u", "l": "0.13u", "ng": fingers}, x, row_y[row_index])
+
+# a PCell whose code raised is left empty, and klayout goes on
+empty = sorted({layout.cell(variant).name for variant in variants if layout.cell(variant).bbox().empty()})
+if empty:
+    fail(f"PCells drawn empty: {', '.join(empty)}")
 
 # gate bars, source and drain straps
 for kind, row_index, x0, params in bodies:
@@ -383,7 +398,7 @@ x_last = max(x for _, x in tops) + 4.5
 rect(METAL[7], x_first, 0.5, x_last, BAR)
 rect(METAL[7], x_first, low_bar, x_last, low_bar + BAR)
 if low_bar - high_top < 2.0:
-    sys.exit("the low reference's bar is too close to the high reference's columns")
+    fail("the low reference's bar is too close to the high reference's columns")
 
 # each source node's topmetal1 strap over its own row, as tall as the
 # reference stacks beside it allow, with fingers up to its own stacks

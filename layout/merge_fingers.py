@@ -4,7 +4,9 @@ Magic extracts every finger of a PCell transistor as a device of its own, so the
 core's 100 switch transistors come back as 2,400 and a whole-circuit transient
 runs five to ten times longer. Fingers that share gate, bulk, length and the pair
 of diffusion nets are one device: widths, areas and perimeters add, and ng counts
-the fingers. Wiring capacitors and resistors pass through unchanged.
+the fingers. A finger whose drain is the device's source adds its source area and
+perimeter to the device's drain, and the other way round. Wiring capacitors and
+resistors pass through unchanged.
 
 usage: python3 layout/merge_fingers.py EXTRACTED MERGED
 """
@@ -79,6 +81,9 @@ def merge(lines):
         if others != device["others"]:
             raise NetlistError(f"{name} differs from {device['name']} in {others}")
         device["fingers"] += 1
+        if drain != device["drain"]:
+            parameters = {**parameters, "ad": parameters["as"], "as": parameters["ad"],
+                          "pd": parameters["ps"], "ps": parameters["pd"]}
         for field in SUMMED:
             device[field] += value_of(parameters[field])
 

@@ -30,9 +30,16 @@ def test_fingers_of_one_device_merge_in_either_orientation():
     first = devices(lines)["X0"].split()
     assert first[1:6] == ["a", "g", "b", "VSS", "sg13_lv_nmos"]
     assert "w=12u" in first and "ng=3" in first and "l=0.13u" in first
-    assert "ad=2.28p" in first and "as=1.5p" in first and "pd=13.14u" in first and "ps=9u" in first
+    assert "ad=2.02p" in first and "as=1.76p" in first and "pd=11.76u" in first and "ps=10.38u" in first
     assert "pre_layout=0" in first
     assert "ng=1" in devices(lines)["X3"]
+
+
+def test_areas_stay_with_their_nets_when_a_reversed_finger_comes_first():
+    lines, _, _ = merge([NETLIST[0], NETLIST[2], NETLIST[1], NETLIST[3], NETLIST[-1]])
+    first = devices(lines)["X1"].split()
+    assert first[1:4] == ["b", "g", "a"]
+    assert "ad=1.76p" in first and "as=2.02p" in first and "pd=10.38u" in first and "ps=11.76u" in first
 
 
 def test_other_elements_pass_unchanged_inside_the_subcircuit():
