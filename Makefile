@@ -79,7 +79,7 @@ extract: layout
 
 # crossing runs outside CI, recorded in doc/crossings.rst
 CROSSINGS := crossings/pamlad_crossings.toml
-COMPARATOR_BENCHES := cmp_noise residual_offset comparator_memory held_reference preamp_loop
+COMPARATOR_BENCHES := cmp_noise residual_offset comparator_memory held_reference preamp_loop supply_step
 SHORTEST := trim_sweep settle buffer_loop buffer_endpoint comparator_memory startup
 
 .PHONY: crossings

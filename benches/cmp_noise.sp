@@ -22,7 +22,7 @@ cn10_a n10_a 0 200f
 xbias_a vdd 0 en ibuf_a icmp_a pamlad_bias
 xbuffer_a vdd 0 n10_a out_a out_a ibuf_a pamlad_buffer
 cout_a out_a 0 2p
-xa vdd 0 n10_a icmp_a en compare strobe cmp_a pamlad_comparator
+xa vdd 0 n10_a refl icmp_a en compare strobe cmp_a pamlad_comparator
 
 * auto-zero state, ladder unit again
 xladder_c in_source n10_c 0 rppd w=2u l=61.5u b=0
@@ -30,7 +30,7 @@ cn10_c n10_c 0 200f
 xbias_c vdd 0 en ibuf_c icmp_c pamlad_bias
 xbuffer_c vdd 0 n10_c out_c out_c ibuf_c pamlad_buffer
 cout_c out_c 0 2p
-xc vdd 0 n10_c icmp_c en zero strobe cmp_c pamlad_comparator
+xc vdd 0 n10_c refl icmp_c en zero strobe cmp_c pamlad_comparator
 
 * The floating storage nodes have no DC path once the switches open, and gate leakage
 * charges them at 85 C. A 1 GH inductor from each to its auto-zero level sets the
@@ -103,11 +103,12 @@ echo "stage123_gain = $&stage123"
 * compare state, input-referred through the low-frequency gain; the auto-zero cycle
 * removes drift slower than one search (about 3 us), so every integral starts at 50 kHz
 noise v(xa.o4, xa.r4) vin dec 20 50k 1g 1
-setplot noise1
+set compare_plot = $curplot
+setplot previous
 let gain = ac1.chain
 let density = onoise_spectrum/gain
 wrdata cmp_noise_spectrum.dat density
-setplot noise2
+setplot $compare_plot
 
 * the kit's resistor reports its noise in named parts
 let ladder_out = sqrt(("onoise_total_n.xladder_a.nr1_body thermal noise")^2 + ("onoise_total_n.xladder_a.nr1_end 1 resistance thermal noise")^2 + ("onoise_total_n.xladder_a.nr1_end 2 resistance thermal noise")^2)
@@ -117,6 +118,7 @@ let ladder_uv = 1e6*ladder_out/ac1.chain
 * auto-zero state: everything frozen at release, kT/C included
 noise v(held) vin dec 20 50k 1g
 let held_uv = 1e6*onoise_total
+set held_plot = $curplot
 
 * endpoint LSB of the ladder
 alterparam with_ladder=1
@@ -130,9 +132,9 @@ let bottom = v(n10_l)
 let lsb_uv = 1e6*($top_value - bottom)/1023
 
 let gain_db = db(ac1.chain)
-let held = noise4.held_uv
-let decision = noise2.decision_uv
-let ladder = noise2.ladder_uv
+let held = {$held_plot}.held_uv
+let decision = {$compare_plot}.decision_uv
+let ladder = {$compare_plot}.ladder_uv
 let cs = ac1.cs_pf
 echo "compare_gain_db = $&gain_db"
 echo "held_uv $&held" > cmp_noise.dat

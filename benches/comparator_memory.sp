@@ -2,7 +2,7 @@ pamlad comparator memory from a large trial to small ones
 
 .param lsb={(vrefh-vrefl)/1024}
 .param first=8
-.param small=0.25
+.param small=0.1
 .csparam half={vdd/2}
 .csparam first_trial={first}
 .csparam small_trial={small}
@@ -53,8 +53,10 @@ vstrobe strobe_source 0 pwl(0 0
 + 9.35u 0 9.3501u {vdd} 9.4u {vdd} 9.4001u 0
 + 9.45u 0 9.4501u {vdd} 9.5u {vdd} 9.5001u 0)
 rstrobe strobe_source strobe 1k
-xcomparator vdd_comparator 0 n10 icmp en az strobe cmp pamlad_comparator
+xcomparator vdd_comparator 0 n10 vrefl icmp en az strobe cmp pamlad_comparator
 ccmp cmp 0 5f
+vrefl_source refl 0 {vrefl}
+rrefl refl vrefl 1
 
 .control
 set num_threads=1

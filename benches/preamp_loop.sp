@@ -9,6 +9,8 @@ xladder n10_source n10 0 rppd w=2u l=61.5u b=0
 cn10 n10 0 200f
 xbuffer vdd 0 n10 out out ibuf pamlad_buffer
 cout out 0 2p
+vrefl_source refl 0 {vrefl}
+rrefl refl vrefl 1
 
 * enabled and auto-zeroing, latch idle
 ven en_source 0 {vdd}
@@ -20,7 +22,7 @@ rstrobe strobe_source strobe 1k
 xbias vdd 0 en ibuf icmp pamlad_bias
 
 * probed copy: series and shunt injection where each stage output meets its switch
-xprobe vdd 0 n10 icmp en az strobe cmp o1 s1 o3 s3 r3 t3 o4 s4 r4 t4 pamlad_comparator_core
+xprobe vdd 0 n10 vrefl icmp en az strobe cmp o1 s1 o3 s3 r3 t3 o4 s4 r4 t4 pamlad_comparator_core
 vdrive_o1 m_o1 o1 dc 0 ac 0
 vload_o1 m_o1 s1 dc 0
 iinject_o1 0 m_o1 dc 0 ac 0
@@ -41,7 +43,7 @@ iinject_r4 0 m_r4 dc 0 ac 0
 xbias_check vdd 0 en ibuf_check icmp_check pamlad_bias
 xbuffer_check vdd 0 n10 out_check out_check ibuf_check pamlad_buffer
 cout_check out_check 0 2p
-xcheck vdd 0 n10 icmp_check en az strobe cmp_check pamlad_comparator
+xcheck vdd 0 n10 vrefl icmp_check en az strobe cmp_check pamlad_comparator
 
 .control
 set num_threads=1

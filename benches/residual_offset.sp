@@ -24,8 +24,10 @@ vaz az_source 0 pulse(0 {vdd} 1u 100p 100p 2.4u 20u)
 raz az_source az 1k
 vstrobe strobe_source 0 pulse(0 {vdd} 3.85u 100p 100p 0.05u 20u)
 rstrobe strobe_source strobe 1k
-xcomparator vdd 0 n10 icmp en az strobe cmp pamlad_comparator
+xcomparator vdd 0 n10 vrefl icmp en az strobe cmp pamlad_comparator
 ccmp cmp 0 5f
+vrefl_source refl 0 {vrefl}
+rrefl refl vrefl 1
 
 .control
 set num_threads=1
@@ -54,6 +56,8 @@ repeat 10
 end
 
 let offset_lsb = (low + high)/2/lsb
+let offset_low_lsb = -offset_lsb
 echo "offset_lsb = $&offset_lsb"
+echo "offset_low_lsb = $&offset_low_lsb"
 .endc
 .end

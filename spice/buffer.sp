@@ -15,7 +15,8 @@ xra vcn vbn VSS rppd w=0.5u l=75u b=0
 * half the current density of the folding sinks
 xmna vbn vbn VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=3.04p ad=1.84p ps=19.88u pd=9.84u
 xmpb vpb vpb VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=1.84p ad=1.04p ps=11.84u pd=5.52u
-* about 16 kOhm, leaves the load mirror just saturated so stage1 may reach 0.8 V at ss
+* about 16 kOhm, so stage1 may reach 0.8 V at ss; the load mirror then sits 30 to 68 mV
+* below saturation, which costs first-stage gain but not the endpoint row
 xrb vpb vcp VSS rppd w=0.5u l=30u b=0
 xmnb vcp vbn VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=3.04p ad=1.84p ps=19.88u pd=9.84u
 

@@ -1,4 +1,4 @@
-.subckt pamlad_comparator_core VDD VSS in ibias cmp_en az strobe cmp o1 s1 o3 s3 r3 t3 o4 s4 r4 t4
+.subckt pamlad_comparator_core VDD VSS in vrefl ibias cmp_en az strobe cmp o1 s1 o3 s3 r3 t3 o4 s4 r4 t4
 
 * enable buffers
 xenbp enb cmp_en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -19,14 +19,15 @@ xcs3 g1 nb cap_cmim w=60.55u l=60.55u
 xcs4 g1 nb cap_cmim w=60.55u l=60.55u
 cwnb nb VSS 80f
 
-* While disabled both plates of C_s are held at VSS, so enabling moves them together
-* and kicks n10 only by the difference of their settled levels.
-xdnb nb enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* While disabled the bottom plate sits on VREFL, so the off input switch has no drain
+* voltage against n10 and draws nothing from it, and the top plate sits on VSS.
+xdnb nb enb vrefl VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdo1 o1 enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Stage 1 has a resistor load, so no mirrored bias noise reaches o1 and its gain stays
-* near (VDD - V(o1)) / (n Ut) at every corner. About 75 uA in one wide device keeps 1/gm
-* near 650 ohm for the reference-phase time constant.
+* Stage 1 has a resistor load, so no mirrored bias noise reaches o1. Its gain is 9 to 11,
+* set by the load against xm1's own output resistance. About 75 uA in one wide device
+* keeps 1/gm near 650 ohm for the reference-phase time constant. After release o1 follows
+* VDD at about 0.6 and r1 at 0.05, so a VDD step moves the trip point (supply_step).
 xpe1 vl1 enb VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4.08p ad=3.4p ps=26.04u pd=21.36u
 xl1 vl1 o1 VSS rppd w=1u l=47u b=0
 xm1 o1 g1 VSS VSS sg13_lv_nmos w=192u l=2u ng=24 as=34.68p ad=32.64p ps=218.7u pd=208.1u
@@ -180,6 +181,6 @@ xob2n cmp cmpb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 .ends pamlad_comparator_core
 
-.subckt pamlad_comparator VDD VSS in ibias cmp_en az strobe cmp
-xcore VDD VSS in ibias cmp_en az strobe cmp o1 o1 o3 o3 r3 r3 o4 o4 r4 r4 pamlad_comparator_core
+.subckt pamlad_comparator VDD VSS in vrefl ibias cmp_en az strobe cmp
+xcore VDD VSS in vrefl ibias cmp_en az strobe cmp o1 o1 o3 o3 r3 r3 o4 o4 r4 r4 pamlad_comparator_core
 .ends pamlad_comparator

@@ -65,6 +65,6 @@ xladder VDD VSS VREFH VREFL n10
 + pamlad_ladder
 
 xbuffer VDD VSS n10 OUT OUT ibuf pamlad_buffer
-xcomparator VDD VSS n10 icmp cmp_en az strobe cmp pamlad_comparator
+xcomparator VDD VSS n10 VREFL icmp cmp_en az strobe cmp pamlad_comparator
 xbias VDD VSS cmp_en ibuf icmp pamlad_bias
 .ends pamlad
