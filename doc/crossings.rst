@@ -48,11 +48,13 @@ Every figure below was read from the run folders under
 ``build/crossings/`` made by the commands above. A dash means that the
 bench was not run at that crossing. The benches that hold the ladder
 (settling, trim sweep, held reference) were run on the circuits of this
-revision. The comparator's noise, memory, current, offset and preamp loop
-at slow and hot, and the buffer and bias benches at slow and hot and at
-fast and cold, come from the previous revision's runs, whose comparator,
-buffer and bias are the same; that offset run bisected in 14 steps rather
-than 10.
+revision. The comparator benches at slow and hot and at fast and cold
+(noise, memory, current, offset, preamp loop, supply step and held
+reference) were run again on this revision, whose comparator holds its
+bottom plate at VREFL while disabled, with the memory trials at +-0.1 LSB,
+both offset tails and the held reference judged on the C_s voltage. The
+buffer and bias benches at slow and hot and at fast and cold come from an
+earlier revision's runs, whose buffer and bias are the same.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +123,28 @@ than 10.
      - --
      - 1.3 %
      - 0.36 %
-   * - wrong decisions after an 8 LSB trial (0)
+   * - wrong decisions on +-0.25 LSB trials after an 8 LSB trial,
+       previous revision
      - 0
      - 0
      - 0
      - 0
      - 0
      - 0
+   * - wrong decisions on +-0.1 LSB trials after an 8 LSB trial (0)
+     - 2
+     - 0
+     - --
+     - --
+     - --
+     - --
+   * - trip point moved by a 5 mV supply step (at most 0.1 LSB)
+     - 1.58 LSB
+     - 1.25 LSB
+     - --
+     - --
+     - --
+     - --
    * - comparator current, enabled (at most 200 uA)
      - 107 uA
      - 128 uA
@@ -135,9 +152,10 @@ than 10.
      - 134 uA
      - 130 uA
      - 125 uA
-   * - comparator offset, mean and 3 sigma of 6 seeds (within 0.1 LSB)
-     - 0.015, 0.046 LSB
-     - 0.011, 0.029 LSB
+   * - comparator offset, mean and 3 sigma of 6 seeds (within 0.1 LSB
+       on both tails)
+     - 0.037, 0.046 LSB
+     - 0.011, 0.030 LSB
      - --
      - --
      - --
@@ -149,15 +167,19 @@ than 10.
      - --
      - --
      - --
-   * - held reference error (at most 0.05 LSB)
-     - 0.016 LSB
-     - 0.003 LSB
+   * - held reference error, C_s voltage against settled references (at
+       most 0.05 LSB)
+     - 0.011 LSB
+     - 0.0001 LSB
      - --
      - --
      - --
      - --
 
-Every figure meets its limit except the share of power-ups with a carry
-beyond 0.5 LSB, which is 1.3 % at slow and hot and at ff with wcs
-passives, as at ff_1v32_85 (1.9 %). That row stands on the pending list for
-the sign-off corner already, and the crossings add no new case.
+Every figure meets its limit except three comparator rows, each already
+on the pending list for a sign-off corner. The share of power-ups with a
+carry beyond 0.5 LSB is 1.3 % at slow and hot and at ff with wcs passives,
+as at ff_1v32_85 (1.9 %). The supply step moves the trip point by 1.58
+and 1.25 LSB at slow and hot and at fast and cold, as at every sign-off
+corner. At slow and hot the first +-0.1 LSB trial after each 8 LSB trial
+is decided wrongly, as at ss_1v08_m40. The crossings add no new case.

@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who saw only the
-requirements and the plan, and again later by a second reading of the plan.
-Each finding below is a case worked through the plan that failed. The last
+requirements and the plan, again by a second reading of the plan, and a
+third time on the built circuit (cases T1 to T12), followed by a fresh
+reading of the revised plan (cases U1 to U6). Each finding below is a case worked through the plan that failed. The last
 column names the test or run that covers it now, or says that nothing does
-yet. Rows that are not covered also stand on the pending list
-(``signoff/pending``).
+yet. Rows that are not covered, or whose row is not met, also stand on the
+pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +207,140 @@ yet. Rows that are not covered also stand on the pending list
        flow's power report.
      - Datasheet, from bench ``flow`` (the routed logic's power at its slow
        and fast corners).
+   * - T1
+     - The comparator's trip point follows VDD after release.
+     - tt: a 1 mV VDD step 200 ns after release moves the trip point by 0.27
+       LSB; stage 1's resistor load follows VDD at 0.6 and the diode
+       replica at 0.05.
+     - serious
+     - Both inputs of stage 2 must follow VDD alike. Four first stages were
+       tried (design failures, Supply rejection) and none was kept.
+     - Row ``supply_step`` (bench ``supply_step``, 5 mV step of either sign) at
+       every corner. Not met: 1.15 to 1.47 LSB, on the pending list.
+   * - T2
+     - The core's layout faults were caught only when the layout built.
+     - Two ``make layout`` runs at once raced on the PCell library's temp
+       files, one KLayout wrote nothing and LVS checked the unpatched
+       GDS (one run in four).
+     - serious
+     - Each layout run has its own temp folder, the GDS is removed before
+       drawing and the target fails without one, and the script fails on
+       an empty PCell.
+     - ``signoff run signoff/core.toml`` five times in a row, all SIGNOFF PASS
+       with both faults caught (design failures, Layout).
+   * - T3
+     - agree compares the model's network with itself.
+     - tt seed 2: the model's own calibration finds other trims than the
+       transistors, which model_agree cannot see.
+     - serious
+     - Compare the model's calibration with the calibrate bench's, decision by
+       decision (U2).
+     - Nothing yet; on the pending list.
+   * - T4
+     - Nothing gates the calibration itself.
+     - All 200 seeds pass inl_yield uncalibrated, and dnl_major's seeds carry
+       at most 0.45 LSB uncalibrated.
+     - serious
+     - Rows on the share of seeds with every carry within 0.5 LSB after
+       calibration, and a fault that leaves the trims at 16.
+     - Nothing yet; on the pending list.
+   * - T5
+     - flow_violations passes only by counting density apart.
+     - The kit's filler with a temporary frame clears 7 of the 13 density
+       rules.
+     - serious
+     - The kit's filler after the stock flow, with density counted in the
+       violations.
+     - Pending row ``flow_density`` (unchanged).
+   * - T6
+     - held_reference read a release transient.
+     - ff_1v32_85: the release injection pulls n10 up by 1.8 uV through xm1's
+       gate-drain capacitance while the true residue is about 0.
+     - moderate
+     - The bench reads the C_s voltage 50 ns after each release against the
+       same release of a first calibration whose references settle
+       during two clock pauses.
+     - Row ``held_reference`` (bench ``held_reference``) at every corner.
+   * - T7
+     - The Icarus reset test sampled 18 moments.
+     - Without the code register's reset the bits are unknown for a clock after
+       done and the test reported 0.
+     - moderate
+     - Every output is checked on every change and clock edge from the
+       assertion of reset into conversion.
+     - Row ``logic_reset``, and the planted fault ``code_register_no_reset``,
+       which it catches (10 unknown outputs).
+   * - T8
+     - The offset row judged one tail.
+     - ff_1v32_85: mean -0.012 LSB and 3 sigma 0.131 LSB put the low tail at
+       -0.144 LSB.
+     - moderate
+     - A second row bounds the low tail.
+     - Rows ``comparator_offset`` and ``comparator_offset_low`` (bench
+       ``residual_offset``, 6 samples). Both miss at ff_1v32_85, on the
+       pending list.
+   * - T9
+     - The calibration ladders are not centred on the main array.
+     - 0.1 % per 100 um moves b9 and b10 by 0.15 and 0.22 LSB before
+       calibration.
+     - moderate
+     - Ladders placed so that each branch's centroid lies on the main array's.
+     - Nothing yet; on the pending list.
+   * - T10
+     - LVS does not compare rppd sizes.
+     - R_A of b10 drawn 0.36 um short passes LVS.
+     - moderate
+     - A 'tool:' pending row and an own comparison of extracted resistor sizes.
+     - Nothing yet; on the pending list.
+   * - T11
+     - The drivers overlap at ff.
+     - ff_1v32_85: the high switch turns on 37 ps before the low one is off and
+       a 1023 to 341 step pulls VREFH down 32 mV.
+     - moderate
+     - Break-before-make drivers.
+     - Nothing yet; on the pending list.
+   * - T12
+     - The disabled comparator leaks from n10.
+     - ff_1v32_85: the off input switch with its far side at VSS draws 14 to 22
+       nA from n10.
+     - minor
+     - The bottom plate is held at VREFL while disabled.
+     - Rows ``function`` and ``comparator_off_current`` at every corner.
+   * - U1
+     - A short reset leaves b8's reference unsettled.
+     - ss: from code 1023 after done a 1.5 us reset leaves 0.65 LSB.
+     - serious
+     - 3 us at every assertion, and the short-reset case starts from code 1023.
+     - Nothing yet; on the pending list.
+   * - U2
+     - A noiseless model cannot be required to find the transistors' codes.
+     - Offset and held error flip a code in about one calibrate run in six.
+     - serious
+     - Compare decision by decision within 0.05 LSB.
+     - Nothing yet; on the pending list.
+   * - U3
+     - Reference noise and impedance were in no budget.
+     - At 10 nV/rtHz per reference the miss share at ff grows from 3.7 to 6.6
+       %.
+     - serious
+     - Datasheet limits on the references' noise, impedance and movement.
+     - Nothing yet; on the pending list.
+   * - U4
+     - Calibration could run on a ramping supply.
+     - A 200 us ramp to 1.32 V allows release while VDD rises 6.6 mV/us.
+     - serious
+     - Reset counted from VDD settled within 5 mV, and VDD within 5 mV in any
+       2.3 us.
+     - Nothing yet; on the pending list.
+   * - U5
+     - OUT shows the calibration and goes above full scale during reset.
+     - The enable kick drives n10 to 384 mV at every reset.
+     - moderate
+     - OUT held at its code-0 level while the comparator is enabled.
+     - Nothing yet; on the pending list.
+   * - U6
+     - The limit flag can rise falsely in the precise mode.
+     - One search of three ends at 0 or 31 while the median is in range.
+     - minor
+     - trim_limit judges the median code.
+     - Nothing yet (the precise mode is not built); on the pending list.

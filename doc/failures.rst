@@ -277,6 +277,65 @@ One-sided loop break on a differential stage
    loop gain with no unity crossing, because the common mode has no loop
    gain. The preamp loop bench injects on both sides in antiphase.
 
+Supply rejection
+----------------
+
+Trip point moved 1.3 LSB by a 5 mV supply step
+   Once g1 is held, stage 1's output follows VDD through its resistor load
+   at about 0.6, while the diode replica on stage 2's other side follows
+   it at 0.05. A 5 mV step 200 ns after release moved the trip point by
+   1.32 LSB at tt, 1.15 at ss_1v08_m40 and 1.47 at ff_1v32_85 (bench
+   ``supply_step``). Four first stages were tried and none was kept, so
+   the row stays open. Their figures are from ``signoff sim`` runs of the
+   comparator benches on the schematic.
+
+Load current held from release
+   Stage 1's load became a pmos source on a gate held on 2 pF to VDD,
+   sampled from the bias diode and released with g1, and the replica took
+   a 1/15 source on the same gate. The step moved the trip point by 0.020,
+   0.004 and 0.039 LSB at tt, ss_1v08_m40 and ff_1v32_85. The held noise
+   rose to 43.8 uV at tt, because g1 tracks the gate's noise above the
+   C_s corner (about 0.8 MHz) only by moving the bottom plate along, which
+   the ladder undoes after release.
+
+Load gate sampled early in each auto-zero phase
+   A one-shot of 0.5 to 0.7 us from the rising edge of az sampled the
+   gate, so every auto-zero phase settled C_s to the held load and the
+   held noise fell to 13.9 uV at tt. At enable the sample ended before the
+   5 uA bias had slewed the 2 pF gate from VDD, and the plain trip point
+   moved to -0.057 LSB at tt. With a gain near 28, stage 1 also recovered
+   too slowly for the memory trials (3 wrong at ss_1v08_m40, 5 at tt).
+
+Load gate sampled once after enable
+   Sampling only in the first 1 to 1.2 us after enable removed the slew
+   error (trip point within 3 uV of its auto-zero level at ss_1v08_m40),
+   but the thin-oxide pmos gate leaks 0.23 nA at tt and 0.84 nA at
+   ff_1v32_85 (a DC check at 0.65 V of gate drive). The held gate drooped
+   and moved o1 by 0.64 mV in the 440 ns to the first decision at ff, about
+   1.8 LSB by the fifth trial. The thick-oxide pmos would not leak but
+   needs 1.24 to 1.29 V of gate drive for 5 uA, more than 1.08 V.
+
+Local rail with a sampled reference
+   Stage 1 and its replica were moved onto a rail held at a 0.81 V
+   reference sampled with the stage 1 switch, driven by an nmos-pair
+   amplifier and a pmos pass device. The step moved the trip point by
+   0.008 LSB at tt and 0.004 LSB at ff_1v32_85, but 0.17 LSB at
+   ss_1v08_m40. There the pass device needs its gate near 0.55 V at
+   1.08 V and -40 C, which leaves the amplifier's input pair without
+   headroom, the rail sits 3.5 mV off its reference and the plain trip
+   point moves to 0.135 LSB. A wider pair and pass device made it worse
+   (0.39 LSB). A rail that meets the row at ss needs an amplifier whose
+   output reaches below its input level, such as a second gain stage, and
+   a stability row of its own.
+
+Gate current on g1 at 85 C
+   The same DC check gives 0.39 nA of gate current on xm1 at ff_1v32_85
+   with 0.25 V on its gate and drain, which on the 25 pF of g1 would move
+   the trip point by about 36 uV over the 2.3 us to the last strobe. In
+   the transient, g1 moved by 2 uV in the 440 ns after release at
+   ff_1v32_85. The later trials were not probed, and no row judges them
+   alone.
+
 Logic co-simulation
 -------------------
 
