@@ -35,12 +35,11 @@ rst>|                                           |<------------------------+
 ## Results at tt
 
 Figures at tt (1.20 V, 27 C) from the sign-off run in the clean-clone CI of
-revision 1661753 (`signoff run signoff/pamlad.toml`), each with the bench
+revision 3a46591 (`signoff run signoff/pamlad.toml`), each with the bench
 that made it. Benches that hold the core simulate its extraction
 (capacitance only), the other blocks are schematics, and rows marked model
-come from the Verilog-A model, whose figures are from `make yield` on this
-revision (the comparator sizes of its calibration come from that sign-off
-run). The other corners and the mismatch samples are in the datasheet.
+come from the Verilog-A model at tt in the same run (the comparator sizes
+of its calibration come from the sign-off run of revision 1661753). The other corners and the mismatch samples are in the datasheet.
 
 | figure | value at tt | limit | bench |
 |---|---|---|---|
@@ -61,15 +60,16 @@ run). The other corners and the mismatch samples are in the datasheet.
 | comparator noise, held and per decision, estimate | 13.9 and 18.9 uV | | cmp_noise |
 | comparator noise, quadrature sum, estimate | 0.123 LSB | at most 0.25 LSB | cmp_noise |
 | power-ups with a carry beyond 0.5 LSB from noise, estimate | 0.76 % | at most 1 % | cmp_noise |
-| comparator offset, mean plus 3 sigma of 6 seeds | 0.046 LSB | at most 0.1 LSB | residual_offset |
+| comparator offset, mean plus and minus 3 sigma of 6 seeds | 0.050, -0.033 LSB | within 0.1 LSB | residual_offset |
+| trip point moved by a 5 mV VDD step after release | 1.32 LSB | at most 0.1 LSB | supply_step |
 | comparator current, enabled and disabled | 128 uA, 0.01 uA | at most 200 uA, 1 uA | comparator_memory |
-| wrong decisions right after an 8 LSB trial | 0 of 12 | 0 | comparator_memory |
+| wrong decisions on 0.1 LSB trials right after an 8 LSB trial | 0 of 12 | 0 | comparator_memory |
 | preamp phase margin, worst stage | 104.2 deg | at least 55 deg | preamp_loop |
 | bias start-up after the supply reaches 90 % | 0.33 us | at most 5 us | startup |
 | trim step, smallest and largest | 0.475 to 0.546 LSB | 0.4 to 0.6 LSB | trim_sweep |
 | operation minus search weight, smallest and largest | 0.235 to 0.276 LSB | 0.2 to 0.3 LSB | trim_sweep |
 | superposition error, codes 511 and 1023 | 0.019 LSB | at most 0.05 LSB | superposition |
-| held reference error, worst of three releases | 0.006 LSB | at most 0.05 LSB | held_reference |
+| held reference error on C_s, worst of three releases | 0.0009 LSB | at most 0.05 LSB | held_reference |
 | buffer endpoint error at 85 C | 0.011 LSB | at most 0.1 LSB | buffer_endpoint |
 | logic bench, failed checks of 43,392 | 0 | 0 | logic |
 | logic outputs unknown after reset in Icarus | 0 | 0 | logic |
@@ -81,19 +81,24 @@ The drawn core passes its own sign-off (`signoff run signoff/core.toml`:
 no DRC error, LVS match, extraction, its carry row, and two planted
 faults, a wiring slip that LVS catches and a calibration leg of swapped
 polarity that the carry row catches). The sign-off verdict of the whole
-circuit is SIGNOFF OPEN, with 30 of its 32 items passed and both planted
-faults (a swapped trim driver, caught by the model's agreement row, and a
-branch half left on VREFL, caught by the logic bench) caught. The
-comparator's offset (mean plus 3 sigma 0.119 LSB) and the share of
-power-ups with a carry beyond 0.5 LSB (1.9 %) miss at ff_1v32_85. Each
-stands on the pending list with its best figure and attempts, as do the
-routed logic's density rules and the core area.
+circuit is SIGNOFF OPEN, with 29 of its 34 rows passed and its three
+planted faults caught (a swapped trim driver, caught by the model's
+agreement row, a branch half left on VREFL, caught by the logic bench,
+and a code register without its reset, caught by the reset test in
+Icarus). The comparator's offset (0.119 LSB on the high tail and 0.144 LSB
+on the low tail) and the share of power-ups with a carry beyond 0.5 LSB
+(1.9 %) miss at ff_1v32_85, a 0.1 LSB trial after an 8 LSB trial is
+decided wrongly twice at ss_1v08_m40, and a 5 mV supply step after the
+auto-zero release moves the trip point by 1.15 to 1.47 LSB at every
+corner. Each stands on the pending list with its best figure and
+attempts, as do the routed logic's density rules, the core area and the
+design review's cases that no row covers yet.
 
-The clean-clone CI run (`.ci/run` with an empty HOME) took 25.6 minutes on
-8 cores: 22.3 minutes for the whole circuit's rows and 41 s for its
-faults. Benches that hold the extracted core run with KLU. The longest
-runs on one thread are held_reference (about 9 minutes) and calibrate
-(about 8 minutes, nine of them).
+The clean-clone CI run (`.ci/run` with an empty HOME) of revision 3a46591
+took 12.9 minutes on 8 cores: 11.1 minutes for the whole circuit's rows
+and 25 s for its faults. Benches that hold the extracted core run with
+KLU. The longest runs on one thread are held_reference and calibrate,
+about 4 minutes each (run times from the run folders of that CI run).
 
 ## Blocks
 

@@ -66,7 +66,7 @@ the settling time below.
 
 ## Characteristics
 
-Figures from the sign-off run in the clean-clone CI of revision 1661753
+Figures from the sign-off run in the clean-clone CI of revision 3a46591
 (`signoff run signoff/pamlad.toml`), with the bench that made each. Every
 bench that holds the core simulates the drawn core's extraction
 (capacitance only, fingers merged); the other blocks are schematics, and
@@ -89,10 +89,11 @@ other than the core are schematics.
 | comparator noise, held and per decision, estimate | 13.9, 18.9 uV | 11.5, 15.8 uV | 16.2, 22.0 uV | | cmp_noise |
 | comparator noise, quadrature sum, estimate | 0.123 LSB | 0.102 LSB | 0.143 LSB | at most 0.25 LSB | cmp_noise |
 | power-ups with a carry beyond 0.5 LSB from noise, estimate | 0.76 % | 0.19 % | 1.9 % | at most 1 % (project) | cmp_noise |
-| comparator offset, mean and 3 sigma of 6 seeds | 0.006, 0.040 LSB | 0.022, 0.013 LSB | -0.012, 0.131 LSB | mean plus 3 sigma at most 0.1 LSB (project) | residual_offset |
-| wrong decisions after an 8 LSB trial | 0 of 12 | 0 of 12 | 0 of 12 | 0 (project) | comparator_memory |
+| comparator offset, mean and 3 sigma of 6 seeds | 0.008, 0.042 LSB | 0.040, 0.014 LSB | -0.012, 0.131 LSB | mean plus and minus 3 sigma within 0.1 LSB (project) | residual_offset |
+| trip point moved by a 5 mV VDD step after release | 1.32 LSB | 1.15 LSB | 1.47 LSB | at most 0.1 LSB (project) | supply_step |
+| wrong decisions on 0.1 LSB trials after an 8 LSB trial | 0 of 12 | 2 of 12 | 0 of 12 | 0 (project) | comparator_memory |
 | comparator current, enabled and disabled | 128 uA, 0.01 uA | 103 uA, 0.01 uA | 158 uA, 0.19 uA | at most 200 uA and 1 uA (project) | comparator_memory |
-| held reference error, worst of three releases | 0.0061 LSB | 0.0113 LSB | 0.0092 LSB | at most 0.05 LSB (project) | held_reference |
+| held reference error on C_s, worst of three releases | 0.0009 LSB | 0.0072 LSB | 0.0001 LSB | at most 0.05 LSB (project) | held_reference |
 | preamp phase margin, worst stage | 104.2 deg | 101.4 deg | 104.3 deg | at least 55 deg | preamp_loop |
 | bias start-up | 0.33 us | 0.40 us | 0 us | at most 5 us | startup |
 | trim step, smallest to largest | 0.475 to 0.546 LSB | 0.455 to 0.539 LSB | 0.479 to 0.550 LSB | 0.4 to 0.6 LSB (project) | trim_sweep |
@@ -110,8 +111,17 @@ transient. The share of power-ups with a carry beyond 0.5 LSB comes from a
 seeded search of the calibration with the held noise, the per-decision
 noise and the measured correlation between consecutive strobes. It
 misses the project's 1 % at ff_1v32_85, near the floor that the clock
-budget leaves, and the comparator offset misses at ff_1v32_85; both stand
-on the pending list.
+budget leaves. The comparator offset misses at ff_1v32_85 on both tails,
+a 0.1 LSB trial right after an 8 LSB one is decided wrongly at
+ss_1v08_m40, and a 5 mV VDD step after the auto-zero release moves the
+trip point by more than 1 LSB at every corner, because the first stage's
+output follows VDD through its resistor load at about 0.6 while the
+other input of the second stage follows it at 0.05. The supply must
+therefore be held quiet during calibration; these rows stand on the
+pending list. The held reference error is the voltage on C_s 50 ns after
+each release against the same release of a calibration whose references
+settle during clock pauses, so the release's own injection, which the
+offset row covers, is not counted twice.
 
 The endpoint LSB is about 190.7 uV against the nominal 195.3 uV (run
 cmp_noise, from two operating points of the ladder), a gain error of about
@@ -262,7 +272,10 @@ Post-calibration INL of the model over the 200 seeds at tt and 1.08 V
 ## Open items
 
 The items not met are listed in the pending list (`signoff/pending`),
-which CI prints: the comparator's offset at ff_1v32_85, the share of
-power-ups whose carry misses 0.5 LSB from comparator noise at
-ff_1v32_85, the core area against the plan, and the density rules of the
-routed logic, which are judged on the filled die.
+which CI prints: the comparator's offset at ff_1v32_85 on both tails, the
+share of power-ups whose carry misses 0.5 LSB from comparator noise at
+ff_1v32_85, the trip point's move for a supply step at every corner, the
+decision after a large trial at ss_1v08_m40, the core area against the
+plan, and the density rules of the routed logic, which are judged on the
+filled die. It also lists the design review's cases that no row covers
+yet.
