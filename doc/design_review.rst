@@ -257,9 +257,9 @@ pending list (``signoff/pending``).
      - ff_1v32_85: the release injection pulls n10 up by 1.8 uV through xm1's
        gate-drain capacitance while the true residue is about 0.
      - moderate
-     - The bench reads the C_s voltage 50 ns after each release against the
-       same release of a first calibration whose references settle
-       during two clock pauses.
+     - The bench reads the C_s voltage 50 ns after each release against
+       the same release of a first calibration whose three references
+       settle during clock pauses.
      - Row ``held_reference`` (bench ``held_reference``) at every corner.
    * - T7
      - The Icarus reset test sampled 18 moments.

@@ -277,6 +277,17 @@ One-sided loop break on a differential stage
    loop gain with no unity crossing, because the common mode has no loop
    gain. The preamp loop bench injects on both sides in antiphase.
 
+Held reference against an unsettled b8
+   The held-reference bench compares each release with the same release
+   of a first calibration whose references settle during clock pauses.
+   At the operating point the logic's outputs are all 0, so the first
+   clock enables the comparator and b8 is released 100 ns later, with the
+   C_s voltage still about 20 mV from its settled level. The clock now
+   also stops after its first edge for the reset width plus the pause, so
+   b8's first reference lasts 6.1 us. With references that settle, the
+   bench reads 0.0009, 0.0072 and 0.0001 LSB at tt, ss_1v08_m40 and
+   ff_1v32_85 (clean-clone sign-off run of revision 3a46591).
+
 Supply rejection
 ----------------
 
