@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan, again by a second reading of the plan, and a
 third time on the built circuit (cases T1 to T12), followed by a fresh
-reading of the revised plan (cases U1 to U6). Each finding below is a case worked through the plan that failed. The last
+reading of the revised plan (cases U1 to U6), and a run of the kit's
+wide-line space rules with shielding off on the drawn core (case V1). Each finding below is a case worked through the plan that failed. The last
 column names the test or run that covers it now, or says that nothing does
 yet. Rows that are not covered, or whose row is not met, also stand on the
 pending list (``signoff/pending``).
@@ -344,3 +345,15 @@ pending list (``signoff/pending``).
      - minor
      - trim_limit judges the median code.
      - Nothing yet (the precise mode is not built); on the pending list.
+   * - V1
+     - The reference columns on TopMetal2 broke TM2.bR, and the sign-off DRC
+       did not show it.
+     - The 10 um VREFH and 9 um VREFL columns stood 3.64 um apart over 79
+       um at 15 places, where TM2.bR asks 5 um; the kit's deck shields the
+       pair of two wide lines and passes them.
+     - moderate
+     - Columns 8 um wide and 5.14 um apart, and a column check in
+       ``layout/core.py``.
+     - ``tests/test_layout_rules.py``: the kit's M1.e, M1.f, M2.e to M5.f and
+       TM2.bR with shielding off on the drawn core (no place found), and on
+       four small cases; the tool row on the pending list.

@@ -112,6 +112,19 @@ Stale GDS checked after two layout runs at once
    empty. Five runs in a row of ``signoff run signoff/core.toml -j 2`` all
    ended SIGNOFF PASS, in 81 to 88 s each.
 
+Reference columns 3.64 um apart on TopMetal2
+   The VREFH columns (10 um) and VREFL columns (9 um) interleave 13.14 and
+   13.36 um apart, centred on their via stacks, and run side by side for
+   79 um, so 15 gaps of 3.64 um broke TM2.bR (5 um beside a line over 5 um
+   wide with more than 50 um of parallel run). The sign-off DRC passed
+   them: the kit's deck writes the rule as a separation between TopMetal2
+   and its wide part, and KLayout's default shielding lets a wide line's
+   own edge hide the pair, so two wide lines pass however close they
+   stand. The columns are 8 um wide and 5.14 um apart; ``layout/core.py``
+   fails when two columns stand closer than 5 um, and
+   ``tests/test_layout_rules.py`` applies the kit's wide-line space rules
+   (M1.e to TM2.bR) to the drawn core with shielding off.
+
 Bias
 ----
 

@@ -381,20 +381,29 @@ for zone, net, x, to_top in stacks:
     tops[(net, x)].append(ty)
 
 # topmetal2 columns over the pairs: the high reference's joined by a bar below
-# the pair rows, the low reference's by a bar over the first pair row
+# the pair rows, the low reference's by a bar over the first pair row. The
+# columns of the two references interleave 13.14 um and 13.36 um apart and run
+# side by side for 79 um, so TM2.bR (5 um beside a line over 5 um wide with
+# more than 50 um of parallel run) sets their width: 8 um leaves 5.14 um.
+COLUMN = 8.0
+WIDE_SPACE = 5.0
 pair_rows = [r for r, (kind, _) in enumerate(ROWS) if kind == "pairs"]
 high_top = max(ty for (net, _), ys in tops.items() if net == "VREFH" for ty in ys) + 1.05
 low_bar = row_y[pair_rows[0]] + 0.5
 columns_tm2 = {"VREFH": [], "VREFL": []}
 for (net, x), ys in tops.items():
     if net == "VREFH":
-        columns_tm2[net].append((x, 10.0, BAR - 0.5, max(ys) + 1.05))
+        columns_tm2[net].append((x, COLUMN, BAR - 0.5, max(ys) + 1.05))
     elif net == "VREFL":
-        columns_tm2[net].append((x, 9.0, min(ys) - 1.05, low_bar + BAR))
+        columns_tm2[net].append((x, COLUMN, min(ys) - 1.05, low_bar + BAR))
 for x, width, y1, y2 in columns_tm2["VREFH"] + columns_tm2["VREFL"]:
     rect(METAL[7], x - width / 2, y1, x + width / 2, y2)
-x_first = min(x for _, x in tops) - 5.0
-x_last = max(x for _, x in tops) + 4.5
+spines = sorted((x, width) for net in columns_tm2 for x, width, _, _ in columns_tm2[net])
+gap = min(x2 - w2 / 2 - x1 - w1 / 2 for (x1, w1), (x2, w2) in zip(spines, spines[1:]))
+if gap < WIDE_SPACE:
+    fail(f"the reference columns on topmetal2 are {gap:.2f} um apart, under {WIDE_SPACE} um")
+x_first = min(x - width / 2 for x, width in spines)
+x_last = max(x + width / 2 for x, width in spines)
 rect(METAL[7], x_first, 0.5, x_last, BAR)
 rect(METAL[7], x_first, low_bar, x_last, low_bar + BAR)
 if low_bar - high_top < 2.0:
