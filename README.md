@@ -35,7 +35,7 @@ rst>|                                           |<------------------------+
 ## Results at tt
 
 Figures at tt (1.20 V, 27 C) from the sign-off run in the clean-clone CI of
-revision 3a46591 (`signoff run signoff/pamlad.toml`), each with the bench
+revision 6ece580 (`signoff run signoff/pamlad.toml`), each with the bench
 that made it. Benches that hold the core simulate its extraction
 (capacitance only), the other blocks are schematics, and rows marked model
 come from the Verilog-A model at tt in the same run (the comparator sizes
@@ -75,7 +75,7 @@ of its calibration come from the sign-off run of revision 1661753). The other co
 | logic outputs unknown after reset in Icarus | 0 | 0 | logic |
 | routed logic, worst setup and hold slack, slow and fast, 5 % derate | 29.32, 0.13 ns | at least 0 ns | flow |
 | routed logic, routing, DRC and antenna violations | 0 | 0 | flow |
-| core area, drawn | 0.0518 mm2 | | signoff/core.toml |
+| core area, drawn | 0.0517 mm2 | | signoff/core.toml |
 
 The drawn core passes its own sign-off (`signoff run signoff/core.toml`:
 no DRC error, LVS match, extraction, its carry row, and two planted
@@ -94,11 +94,12 @@ corner. Each stands on the pending list with its best figure and
 attempts, as do the routed logic's density rules, the core area and the
 design review's cases that no row covers yet.
 
-The clean-clone CI run (`.ci/run` with an empty HOME) of revision 3a46591
-took 12.9 minutes on 8 cores: 11.1 minutes for the whole circuit's rows
-and 25 s for its faults. Benches that hold the extracted core run with
-KLU. The longest runs on one thread are held_reference and calibrate,
-about 4 minutes each (run times from the run folders of that CI run).
+The clean-clone CI run (`.ci/run` with an empty HOME) of revision 6ece580
+took 17.5 minutes on 8 cores: 14.8 minutes for the whole circuit's rows
+and 31 s for its faults. Benches that hold the extracted core run with
+KLU. The longest runs on one thread are held_reference, about 6 minutes,
+and calibrate, about 5 minutes (run times from the run folders of that CI
+run).
 
 ## Blocks
 
@@ -149,11 +150,18 @@ against the specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands on the pending list (`signoff/pending`).
 
+The sign-off DRC runs the kit's KLayout deck, whose wide-line space rules
+(M1.e, M1.f, M2.e to M5.f, TM2.bR) pass two lines that are both wider than
+the rule's width however close they stand, because KLayout's shielding lets
+a wide line's own edge hide the pair. `tests/test_layout_rules.py` applies
+those rules to the drawn core with the kit's values and shielding off, and
+the pending list keeps the row drc_wide_line_space for the deck.
+
 The benches need ngspice 45 with XSPICE (d_cosim, vlnggen), Verilator,
 OpenVAF for the Verilog-A models, Icarus Verilog 13 for the reset test,
 OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME` for the
 logic's flow, the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with
-numpy, pytest and matplotlib (`requirements.txt`). The logic runs inside ngspice through
+numpy, pytest, matplotlib and the klayout module (`requirements.txt`). The logic runs inside ngspice through
 Verilator, because the Icarus route hangs with this design (Design
 failures, Logic co-simulation).
 

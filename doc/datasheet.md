@@ -66,7 +66,7 @@ the settling time below.
 
 ## Characteristics
 
-Figures from the sign-off run in the clean-clone CI of revision 3a46591
+Figures from the sign-off run in the clean-clone CI of revision 6ece580
 (`signoff run signoff/pamlad.toml`), with the bench that made each. Every
 bench that holds the core simulates the drawn core's extraction
 (capacitance only, fingers merged); the other blocks are schematics, and
@@ -80,8 +80,8 @@ other than the core are schematics.
 |---|---|---|---|---|---|
 | calibration clocks | 120 | 120 | 120 | at most 128 | calibrate |
 | major-carry DNL after calibration, without mismatch and 2 seeds | 0.037, 0.141, 0.180 LSB | 0.034, 0.159, 0.182 LSB | 0.040, 0.138, 0.180 LSB | at most 0.5 LSB | calibrate |
-| endpoint-fit error over the code set, without mismatch | 0.142 LSB | 0.099 LSB | 0.166 LSB | at most 1 LSB | calibrate |
-| endpoint-fit error over the code set, 2 seeds | 0.190, 0.225 LSB | 0.166, 0.210 LSB | 0.211, 0.234 LSB | | calibrate |
+| endpoint-fit error over the code set, without mismatch | 0.142 LSB | 0.099 LSB | 0.157 LSB | at most 1 LSB | calibrate |
+| endpoint-fit error over the code set, 2 seeds | 0.190, 0.225 LSB | 0.166, 0.210 LSB | 0.204, 0.227 LSB | | calibrate |
 | supply current after calibration, logic not included | 69.2 uA | 64.0 uA | 79.2 uA | at most 250 uA (tt) | calibrate |
 | full-scale settling to 0.5 LSB, 2 pF | 140 ns | 136 ns | 117 ns | at most 300 ns | settle |
 | buffer phase margin, worst level | 72.0 deg | 74.9 deg | 62.6 deg | at least 55 deg | buffer_loop |
@@ -230,20 +230,33 @@ flow) at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a
 ## Layout
 
 The core (both ladders with their switch pairs) is drawn by
-`layout/core.py` and measures 218.5 um by 236.8 um, 0.0518 mm2 (run
-`signoff run signoff/core.toml`: no DRC error, LVS match, 6,543 fF of
-wiring capacitance). That is over the plan's 0.04 mm2, because the rows of
-eight source pairs set the width while the resistor rows are narrower. The
+`layout/core.py` and measures 218.4 um by 236.8 um, 0.0517 mm2 (run
+`signoff run signoff/core.toml` in the clean-clone CI of revision 6ece580:
+no DRC error, LVS match, 6,522 fF of wiring capacitance). That is over
+the plan's 0.04 mm2, because the rows of eight source pairs set the width
+while the resistor rows are narrower. The
 sampling capacitor of the comparator, about 0.015 mm2, is not part of the
 core.
 
 ![Core layout](core_layout.png)
 
+The picture is drawn from the GDS of `make layout` by `layout/picture.py`
+(`klayout -zz -r layout/picture.py`).
+
 The main ladder's units sit in one array with a dummy at each end of every
 row and the series resistors of b8 to b10 in the middle, and the three
 calibration ladders in a second array with their own dummies. The switch
 pairs sit in rows below, with the eight source pairs of each S_k side by
-side, inside a substrate ring.
+side, inside a substrate ring. The references reach the pairs on TopMetal2:
+VREFH as a bar below the pair rows with a column up to each of its via
+stacks, VREFL as a bar over the first pair row with columns down to its
+stacks. The columns of the two references interleave 13.14 and 13.36 um
+apart and run side by side for 79 um, so they are 8 um wide and stand 5.14
+um apart, which keeps TM2.bR's 5 um beside lines over 5 um wide. The sign-off
+DRC does not judge that rule between two wide lines (pending list, row
+drc_wide_line_space); `tests/test_layout_rules.py` applies the kit's
+wide-line space rules, M1.e to TM2.bR, to the drawn core with shielding off
+and finds no place (`make test` in the same CI run).
 
 ## Curves
 
@@ -278,4 +291,5 @@ ff_1v32_85, the trip point's move for a supply step at every corner, the
 decision after a large trial at ss_1v08_m40, the core area against the
 plan, and the density rules of the routed logic, which are judged on the
 filled die. It also lists the design review's cases that no row covers
-yet.
+yet, and the row for the sign-off DRC, which does not judge the wide-line
+space rules between two wide lines.
