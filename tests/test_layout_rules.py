@@ -7,7 +7,8 @@ pair through its own coincident edge, so two wide lines pass however close
 they stand: run_drc.py --table=topmetal2 in flat mode passes two 10 um
 TopMetal2 lines 3.6 um apart over 80 um, and flags a 10 um line beside a 3 um
 one. signoff's DRC runs that deck. Here the same rules, with the values of the
-kit's rule tables, run with shielding off.
+kit's rule tables, run with shielding off. TM2.bR is applied to all of
+TopMetal2: the deck leaves out inductor areas (layer 27), and the core has none.
 """
 import json
 import os
